@@ -1,0 +1,32 @@
+Eskora output error at 1 mA with mismatch
+.include ../ip/eskora_ldo.spice
+.lib cornerMOShv.lib mos_tt_mismatch
+.lib cornerRES.lib res_typ_mismatch
+.lib cornerCAP.lib cap_typ
+
+.param vdd=3.3 dvdd=1.2 range=0 iload=1m
+
+vin vin 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vref vref_source 0 1.2
+rref vref_source vref 10k
+ven en_source 0 {dvdd}
+ren en_source en 1k
+vrange range_source 0 {dvdd*range}
+rrange range_source range 1k
+vbyp byp_source 0 0
+rbyp byp_source byp 1k
+
+xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
+crdy rdy 0 5f
+vnominal nominal 0 {1.8+0.7*range}
+iload vout 0 {iload}
+cout vout esr 1u
+resr esr 0 10m
+
+.control
+op
+let err_pct = (v(vout)/v(nominal) - 1)*100
+print err_pct
+.endc
+.end

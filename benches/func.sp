@@ -1,0 +1,50 @@
+Eskora enabled by its sequencer, regulating at 1 mA
+.include ../ip/eskora_ldo.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=3.3 dvdd=1.2 range=0 iload=1m
+.param t_enable=10u
+* late supply and stopped clock, for the review runs; the defaults give the row's case
+.param vin_delay=0 clock_cycles=1e6
+.csparam t_enable={t_enable}
+
+vin vin 0 pwl(0 {vdd*(vin_delay==0)} {t_enable+vin_delay} {vdd*(vin_delay==0)} {t_enable+vin_delay+50u} {vdd})
+vdvdd dvdd 0 {dvdd}
+vref vref_source 0 1.2
+rref vref_source vref 10k
+vclk clk_source 0 pulse(0 {dvdd} 0.5u 1n 1n 0.499u 1u {clock_cycles})
+rclk clk_source clk 1k
+ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {dvdd})
+ren en_source en 1k
+vrange range_source 0 {dvdd*range}
+rrange range_source range 1k
+
+
+.model sequencer d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/eskora_seq.vvp"]
+.model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=50p fall_delay=50p
+.model to_analog dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=1n t_fall=1n
+ain [clk en rdy] [clk_logic en_logic rdy_logic] to_logic
+aseq [clk_logic en_logic rdy_logic] [byp_logic] sequencer
+aout [byp_logic] [byp_drive] to_analog
+rbyp byp_drive byp 1k
+cclk clk 0 5f
+cen en 0 5f
+
+xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
+crdy rdy 0 5f
+vnominal nominal 0 {1.8+0.7*range}
+* a resistor, because a current sink would drag the disabled output below ground
+rload vout 0 {(1.8+0.7*range)/iload}
+cout vout esr 1u
+resr esr 0 10m
+
+.control
+tran 0.1u 300u
+meas tran vout_end avg v(vout) from=290u to=300u
+meas tran vout_nominal find v(nominal) at=300u
+let vout_err_pct = (vout_end/vout_nominal - 1)*100
+print vout_err_pct
+.endc
+.end

@@ -1,0 +1,31 @@
+Eskora quiescent current at no load
+.include ../ip/eskora_ldo.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=3.3 dvdd=1.2 range=0
+
+vin vin 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vref vref_source 0 1.2
+rref vref_source vref 10k
+ven en_source 0 {dvdd}
+ren en_source en 1k
+vrange range_source 0 {dvdd*range}
+rrange range_source range 1k
+vbyp byp_source 0 0
+rbyp byp_source byp 1k
+
+xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
+crdy rdy 0 5f
+cout vout esr 1u
+resr esr 0 10m
+
+.control
+tran 0.1u 60u
+meas tran iq_avg avg i(vin) from=40u to=60u
+let iq_ua = -iq_avg*1e6
+print iq_ua
+.endc
+.end

@@ -1,0 +1,39 @@
+Eskora output noise, 2.5 V range at 10 mA, estimated from .noise
+.include ../ip/eskora_ldo.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=3.3 dvdd=1.2 range=1 iload=10m
+* 300 nV/rtHz of reference noise from a resistor held at 27 C, so it does not follow the corner
+* ngspice reads a resistor's temp as an offset from 27 C, so temp=0 is what holds it there
+.param noise_gain={300n/sqrt(4*1.380649e-23*300.15*1meg)}
+
+vin vin 0 dc {vdd} ac 1
+vdvdd dvdd 0 {dvdd}
+rnoise reference_noise 0 1meg temp=0
+eref vref_noisy vref_dc reference_noise 0 {noise_gain}
+vref vref_dc 0 1.2
+rref vref_noisy vref 10k
+ven en_source 0 {dvdd}
+ren en_source en 1k
+vrange range_source 0 {dvdd*range}
+rrange range_source range 1k
+vbyp byp_source 0 0
+rbyp byp_source byp 1k
+
+xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
+crdy rdy 0 5f
+iload vout 0 {iload}
+cout vout esr 1u
+resr esr 0 10m
+
+.control
+option sparse
+op
+noise v(vout) vin dec 20 10 100k
+setplot noise2
+let vn_uvrms = onoise_total*1e6
+print vn_uvrms
+.endc
+.end

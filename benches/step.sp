@@ -1,0 +1,33 @@
+Eskora load step, 1 to 20 mA in 1 us
+.include ../ip/eskora_ldo.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=3.3 dvdd=1.2 range=0
+
+vin vin 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vref vref_source 0 1.2
+rref vref_source vref 10k
+ven en_source 0 {dvdd}
+ren en_source en 1k
+vrange range_source 0 {dvdd*range}
+rrange range_source range 1k
+vbyp byp_source 0 0
+rbyp byp_source byp 1k
+
+xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
+crdy rdy 0 5f
+iload vout 0 pwl(0 1m 20u 1m 21u 20m)
+cout vout esr 1u
+resr esr 0 10m
+
+.control
+tran 10n 80u
+meas tran vout_before avg v(vout) from=15u to=20u
+meas tran vout_min min v(vout) from=20u to=80u
+let undershoot_mv = (vout_before - vout_min)*1000
+print undershoot_mv
+.endc
+.end

@@ -1,0 +1,57 @@
+Design failures
+===============
+
+Each failure met while the circuit was built, with its cause and its fix. Figures are from the
+schematic at the typical corner unless a corner is named.
+
+Tap switch clamped FB in a short
+--------------------------------
+The first tap select of fbdiv was a transmission gate whose PMOS well sat on VOUT. With the output
+shorted, the current limit lifts FB to about 1.2 V while VOUT is near 0 V, so the PMOS drain junction
+conducted and held FB down, and the limit let 66 mA flow into 1 ohm while it held 37 mA into 11 ohm. The taps sit at 0.86 to 1.67 V,
+so NMOS switches with VIN on the gate are enough. The PMOS halves were removed.
+
+Current limit without gain
+--------------------------
+The first ilim scaled the sense current down by ten, compared it with the threshold, and mirrored the
+excess up by ten into FB. The net gain from the sense current to FB was one, so lifting FB through the
+22 kohm tap took 54 mA above the threshold: the current rose from 31 mA at the onset to 62 mA into
+11 ohm. Raising the output mirror to a hundred held it between 31 and 37 mA down to 11 ohm, and
+between 31 and 38 mA down to a short once the tap switch was mended.
+
+Current limit oscillated
+------------------------
+With a gain of a hundred ahead of FB, the limit loop through the OTA, follower and pass device had a
+gain near a thousand and no dominant pole. Into 10 ohm it oscillated at about 430 kHz, with FB swinging
+between 0.6 and 3.2 V. The excess now charges an integrating node (vint, 7.5 pF) that drives a
+degenerated PMOS into FB. The integrator is the dominant pole and makes the limit exact at DC.
+
+Output dragged below ground before enable
+-----------------------------------------
+The start-up and func decks first loaded the output with a 1 mA current sink. While the regulator
+was disabled, the sink pulled VOUT to -12 V through the divider, and the transient stopped at enable
+with a time step too small. The load in those decks is now a resistor that draws 1 mA at the nominal
+output.
+
+OTA gain short of its budget
+----------------------------
+With a 140 kohm gain-setting load the OTA and follower gave about 24 dB, not 30 to 34 dB, because the
+input pair at 5 uA is in moderate inversion (gm about 60 uS, not the 140 uS of weak inversion). The
+load was raised to 300 kohm.
+
+Noise analysis without an AC input
+----------------------------------
+The first noise deck named VIN as the noise input without an AC value, so ngspice aborted the analysis
+with "ac input not found". VIN now carries ac 1 in that deck.
+
+Time step too small at the sense level shift
+--------------------------------------------
+The gate node gc of the sense level shift in ilim had no capacitance but two small devices, and a
+transient stopped at enable. A wire load estimate of 5 fF was added to it, as on every other node.
+
+Reference noise followed the corner
+-----------------------------------
+The noise deck held its 300 nV/rtHz reference noise at 27 C with temp=27 on the noise resistor. The
+known-answer case of the noise measurement read 13.44 uVrms for a 100 kohm resistor whose answer is
+12.87 uVrms: ngspice 45 reads a resistor's temp as an offset from 27 C, so the resistor sat at 54 C.
+The decks now give temp=0, which the same case reads back as 12.87 uVrms at every corner.

@@ -1,0 +1,17 @@
+.include lvlshift.spice
+.include bias.spice
+.include rfilt.spice
+.include ota.spice
+.include pass.spice
+.include ilim.spice
+.include fbdiv.spice
+
+.subckt eskora_ldo VIN GND VOUT VSENSE VREF DVDD EN RANGE BYP RDY
+xshift VIN GND DVDD EN RANGE BYP RDY_H EN_H ENB_H R25_H R25B_H BYP_H BYPB_H RDY lvlshift
+xbias VIN GND EN_H ENB_H RDY_H IOTA IFILT ILIMB bias
+xfilter VIN GND VREF REFF BYP_H BYPB_H IFILT rfilt
+xota VIN GND REFF FB GATE EN_H IOTA ota
+xpass VIN GATE VOUT SENSE pass
+xilim VIN GND VOUT SENSE FB VREF EN_H ILIMB ilim
+xdiv VSENSE GND FB R25_H R25B_H fbdiv
+.ends eskora_ldo

@@ -1,0 +1,112 @@
+#!/usr/bin/env tclsh
+# Known-answer cases for the figures that the benches compute. Each case runs a bench deck unchanged
+# but for its device under test, which is swapped for a stand-in from tests/cases with a known answer.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build measure]
+
+# bench, figure, stand-in, parameters, expected value (or "fails"), tolerance
+set cases {
+    {loop     pm_deg       loop_45deg        {range 0 iload 0.02 esr 0.01}  45.36  0.5}
+    {loop     pm_deg       loop_no_crossing  {}                             fails  {}}
+    {psrr     psrr_1k_db   psrr_55db         {}                             55.0   0.05}
+    {psrr     psrr_100k_db psrr_55db         {}                             55.0   0.05}
+    {noise    vn_uvrms     noise_resistor    {}                             12.87  0.2}
+    {loadreg  err_pct      output_plus_1pct  {range 0 iload 0}              1.0    0.01}
+    {loadreg  err_pct      output_minus_1pct {range 1 iload 0}              -1.0   0.01}
+    {error    err_pct      output_minus_1pct {range 0}                      -1.0   0.01}
+    {dropout  dropout_mv   dropout_200mv     {}                             200.0  2.0}
+    {dropout  dropout_mv   iq_100ua          {}                             fails  {}}
+    {step     undershoot_mv step_1ohm        {range 0}                      19.0   0.2}
+    {limit    ilim_ma      limit_40ma        {range 0}                      40.0   0.2}
+    {limit    ripple_pct   limit_40ma        {range 0}                      0.0    0.05}
+    {iq       iq_ua        iq_100ua          {range 0}                      100.0  0.5}
+}
+
+# cases known to miss, each with its reason; they are printed but do not fail the run
+set misses {}
+
+proc deck {root bench standin parameters} {
+    set file [open [file join $root benches $bench.sp]]
+    set text [read $file]
+    close $file
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+\S*eskora_ldo\.spice} $line]} {
+            lappend lines ".include [file join $root tests cases $standin.spice]"
+        } elseif {[regexp {^\.lib\s} $line]} {
+            continue
+        } elseif {$line eq ".end"} {
+            foreach {name value} $parameters {
+                lappend lines ".param $name=$value"
+            }
+            lappend lines .end
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+proc figures {log name} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp "^$name = (\\S+)\\s*\$" $line -> value] && [string is double -strict $value]} {
+            lappend found $value
+        }
+    }
+    return $found
+}
+
+if {[auto_execok ngspice] eq ""} {
+    puts stderr "measure: ngspice is not installed"
+    exit 1
+}
+
+set passed 0
+set failed 0
+set missed 0
+set number 0
+foreach case $cases {
+    lassign $case bench figure standin parameters expected tolerance
+    incr number
+    set folder [file join $work $number-$bench-$standin]
+    file mkdir $folder
+    set path [file join $folder deck.sp]
+    set file [open $path w]
+    puts $file [deck $root $bench $standin $parameters]
+    close $file
+    catch {exec ngspice -b $path 2>@1} log
+    set values [figures $log $figure]
+
+    if {$expected eq "fails"} {
+        set ok [expr {[llength $values] == 0}]
+        set seen [expr {$ok ? "no value" : $values}]
+    } else {
+        set ok [expr {[llength $values] > 0}]
+        foreach value $values {
+            if {abs($value - $expected) > $tolerance} {
+                set ok 0
+            }
+        }
+        set seen [expr {[llength $values] ? $values : "no value"}]
+    }
+
+    set label "$bench.$figure with $standin"
+    if {$ok} {
+        incr passed
+        puts "pass: $label: $seen"
+    } elseif {[dict exists $misses $label]} {
+        incr missed
+        puts "miss: $label: $seen, expected $expected ([dict get $misses $label])"
+    } else {
+        incr failed
+        puts "fail: $label: $seen, expected $expected, see $folder"
+    }
+}
+
+if {$missed > 0} {
+    puts "$missed of the failures are listed misses"
+}
+puts "$passed passed, [expr {$failed + $missed}] failed"
+exit [expr {$failed > 0}]
