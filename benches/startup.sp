@@ -19,11 +19,6 @@ ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
 
-* held off during the transient, switched in for the final operating point
-ven_final en_final 0 {dvdd}
-ren_final en_final en 1g
-vbyp_final byp_final 0 0
-rbyp_final byp_final byp 1g
 
 .model sequencer d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/eskora_seq.vvp"]
 .model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=50p fall_delay=50p
@@ -43,6 +38,19 @@ cout vout esr 1u
 resr esr 0 10m
 .ic v(xdut.reff)=0
 
+* a second copy, enabled at once with its bypass closed for the first 20 us, gives the final value
+* the sequencer's Icarus model runs once per process, and at cold corners the operating point of the
+* disabled copy falls back to a transient one, so the final value can't come from a later op
+rref_final vref_source vref_final 10k
+ren_final dvdd en_final 1k
+vbyp_final byp_final_source 0 pwl(0 {dvdd} 20u {dvdd} 20.001u 0)
+rbyp_final byp_final_source byp_final 1k
+xfinal vin 0 vout_final vout_final vref_final dvdd en_final range byp_final rdy_final eskora_ldo
+crdy_final rdy_final 0 5f
+rload_final vout_final 0 {(1.8+0.7*range)/iload}
+cout_final vout_final esr_final 1u
+resr_final esr_final 0 10m
+
 .control
 tran 0.1u 215u
 meas tran vout_200us find v(vout) at=210u
@@ -54,11 +62,8 @@ meas tran vref_200us find v(vref) at=210u
 let reff_open_mv = (reff_open - vref_open)*1000
 let reff_200us_mv = (reff_200us - vref_200us)*1000
 print reff_open_mv reff_200us_mv
-
-alter ren_final 1
-alter rbyp_final 1
-op
-let settle_err_pct = abs(tran1.vout_200us/v(vout) - 1)*100
+meas tran vout_final find v(vout_final) at=210u
+let settle_err_pct = abs(vout_200us/vout_final - 1)*100
 print settle_err_pct
 .endc
 .end

@@ -55,3 +55,20 @@ The noise deck held its 300 nV/rtHz reference noise at 27 C with temp=27 on the 
 known-answer case of the noise measurement read 13.44 uVrms for a 100 kohm resistor whose answer is
 12.87 uVrms: ngspice 45 reads a resistor's temp as an offset from 27 C, so the resistor sat at 54 C.
 The decks now give temp=0, which the same case reads back as 12.87 uVrms at every corner.
+
+Final value of the start-up deck
+--------------------------------
+The start-up deck first took the final output from an operating point after the transient, with EN
+forced high and BYP forced low. ngspice runs an Icarus model once per process, so the sequencer
+printed "This VVP simulation has already run" and took no part in that point. A second copy of the
+regulator, enabled from the start, then gave the final value, but at ss_cold the operating point of
+the disabled copy does not converge (REFF and the pseudo-resistor bias have no DC path while the bias
+is off), ngspice fell back to a transient operating point, and the second copy started with REFF and
+the gate of Mb near 0 V. Its output read 0.06 V and the figure 2,800%. The second copy now closes its
+own bypass for the first 20 us, as the sequencer would, and reads 0.003% at ss_cold.
+
+Slow bias of the pseudo-resistor
+--------------------------------
+The gate of Mb is charged by 10 nA, so after enable it takes milliseconds at cold corners to reach its
+operating point. The bypass holds REFF at VREF for the first 160 us and Cf holds it after that, so the
+output is not affected, but the filter corner is not reached until the gate has settled.

@@ -21,21 +21,23 @@ set cases {
     {limit    ilim_ma      limit_40ma        {range 0}                      40.0   0.2}
     {limit    ripple_pct   limit_40ma        {range 0}                      0.0    0.05}
     {iq       iq_ua        iq_100ua          {range 0}                      100.0  0.5}
+    {bias     t_start_us   bias_one_microsecond {}                         {3.0 0.0} 0.1}
+    {review/loop_double voltage_pm_deg loop_45deg_loaded {}                  45.36  0.5}
+    {review/loop_double double_pm_deg  loop_45deg_loaded {}                  45.36  0.5}
 }
 
 # cases known to miss, each with its reason; they are printed but do not fail the run
 set misses {}
 
 proc deck {root bench standin parameters} {
-    set file [open [file join $root benches $bench.sp]]
+    set folder [expr {[string match review/* $bench] ? "tests" : "benches"}]
+    set file [open [file join $root $folder $bench.sp]]
     set text [read $file]
     close $file
     set lines {}
     foreach line [split $text \n] {
-        if {[regexp {^\.include\s+\S*eskora_ldo\.spice} $line]} {
+        if {[regexp {^\.include\s+\S*(eskora_ldo|bias)\.spice} $line]} {
             lappend lines ".include [file join $root tests cases $standin.spice]"
-        } elseif {[regexp {^\.lib\s} $line]} {
-            continue
         } elseif {$line eq ".end"} {
             foreach {name value} $parameters {
                 lappend lines ".param $name=$value"
@@ -63,6 +65,18 @@ if {[auto_execok ngspice] eq ""} {
     exit 1
 }
 
+# the bias bench loads its outputs with kit devices, so every case reads the kit's start-up file
+if {![info exists env(PDK_ROOT)]} {
+    puts stderr "measure: PDK_ROOT is not set"
+    exit 1
+}
+set kitinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+if {![file exists $kitinit]} {
+    puts stderr "measure: the kit's ngspice start-up file is missing at $kitinit"
+    exit 1
+}
+set env(PDK) ihp-sg13g2
+
 set passed 0
 set failed 0
 set missed 0
@@ -70,22 +84,28 @@ set number 0
 foreach case $cases {
     lassign $case bench figure standin parameters expected tolerance
     incr number
-    set folder [file join $work $number-$bench-$standin]
+    set folder [file join $work $number-[file tail $bench]-$standin]
     file mkdir $folder
+    file copy -force $kitinit [file join $folder .spiceinit]
     set path [file join $folder deck.sp]
     set file [open $path w]
     puts $file [deck $root $bench $standin $parameters]
     close $file
-    catch {exec ngspice -b $path 2>@1} log
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b deck.sp 2>@1} log
+    cd $here
     set values [figures $log $figure]
 
     if {$expected eq "fails"} {
         set ok [expr {[llength $values] == 0}]
         set seen [expr {$ok ? "no value" : $values}]
     } else {
-        set ok [expr {[llength $values] > 0}]
-        foreach value $values {
-            if {abs($value - $expected) > $tolerance} {
+        # one expected value for every printed value, or one for all of them
+        set wanted [expr {[llength $expected] > 1 ? $expected : [lrepeat [llength $values] $expected]}]
+        set ok [expr {[llength $values] > 0 && [llength $values] == [llength $wanted]}]
+        foreach value $values want $wanted {
+            if {$value eq "" || $want eq "" || abs($value - $want) > $tolerance} {
                 set ok 0
             }
         }

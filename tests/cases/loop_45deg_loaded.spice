@@ -1,0 +1,12 @@
+* test stand-in for eskora_ldo with a known loop: an integrator of 141.4 kHz and a pole at
+* 100 kHz cross at 100 kHz with 45 degrees, plus 0.36 degrees from the bench's 10 mohm ESR zero
+* a 100 kohm load on VSENSE stands for the divider, so a current injection has somewhere to go
+.subckt eskora_ldo VIN GND VOUT VSENSE VREF DVDD EN RANGE BYP RDY
+eerror error GND VREF VSENSE 1
+rpole error lagged 1k
+cpole lagged GND 1.5915n
+gdrive VIN VOUT lagged GND 0.88858
+rbias VOUT GND 1meg
+rdivider VSENSE GND 100k
+rready RDY GND 1meg
+.ends eskora_ldo

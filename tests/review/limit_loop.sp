@@ -1,0 +1,50 @@
+Eskora current-limit loop gain in limit, by current injection where ilim feeds FB
+.include ../../ip/eskora_ldo.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=3.3 dvdd=1.2 range=0 rload=10
+
+* the top level again, with the ilim output brought out through an ammeter
+.subckt eskora_ldo_limit_break VIN GND VOUT VSENSE VREF DVDD EN RANGE BYP RDY FB FBI
+xshift VIN GND DVDD EN RANGE BYP RDY_H EN_H ENB_H R25_H R25B_H BYP_H BYPB_H RDY lvlshift
+xbias VIN GND EN_H ENB_H RDY_H IOTA IFILT ILIMB bias
+xfilter VIN GND VREF REFF BYP_H BYPB_H IFILT rfilt
+xota VIN GND REFF FB GATE EN_H IOTA ota
+xpass VIN GATE VOUT SENSE pass
+xilim VIN GND VOUT SENSE FBI VREF EN_H ILIMB ilim
+xdiv VSENSE GND FB R25_H R25B_H fbdiv
+.ends eskora_ldo_limit_break
+
+vin vin 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vref vref_source 0 1.2
+rref vref_source vref 10k
+ven en_source 0 {dvdd}
+ren en_source en 1k
+vrange range_source 0 {dvdd*range}
+rrange range_source range 1k
+vbyp byp_source 0 0
+rbyp byp_source byp 1k
+
+* ilim is a current source into FB, so the loop is read as the current it returns per current injected
+xdut vin 0 vout vout vref dvdd en range byp rdy fb fbi eskora_ldo_limit_break
+vreturn fbi fb 0
+iinject 0 fb dc 0 ac 1
+crdy rdy 0 5f
+rload vout 0 {rload}
+cout vout esr 1u
+resr esr 0 10m
+
+.control
+op
+print i(vin)
+ac dec 40 10 100meg
+let loop_gain = -i(vreturn)/(1 + i(vreturn))
+meas ac limit_ugf_hz when vdb(loop_gain)=0 fall=1
+meas ac limit_phase find vp(loop_gain) at=limit_ugf_hz
+let limit_pm_deg = 180 + limit_phase*180/pi
+print limit_pm_deg
+.endc
+.end

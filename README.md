@@ -1,0 +1,85 @@
+# Eskora
+
+Eskora is a low-noise linear regulator hard macro for IHP SG13G2. It feeds the ADC and sensor-bias
+rail of an automotive sensor interface with 1.8 V or 2.5 V (pin RANGE) from a 2.9 to 3.6 V input, for
+loads of 0 to 20 mA from -40 to 125 C, with a 1 uF external capacitor of 10 mohm to 0.3 ohm ESR.
+
+The 1.2 V reference passes through a low-pass filter before the error amplifier. Its resistor is a
+subthreshold NMOS at zero drain-source voltage (Mr), biased by a diode-connected partner 90 times
+wider (Mb), so that R = UT*N/I(Mb), about 200 to 260 Mohm. With 75 pF of cap_cmim the corner stays
+below 12 Hz at every corner, and the reference's 300 nV/rtHz no longer reaches the output. A single
+stage PMOS-input current-mirror OTA, whose gain of 32 dB is set by a resistor against the constant-gm
+bias, drives a 2 mm PMOS pass device through a PMOS source follower. The output capacitor sets the
+dominant pole.
+
+```
+ VREF --+-- rfilt: bypass switch | Mr pseudo-resistor | Cf --REFF--> ota (inverting)        VIN
+        |               ^ BYP_H                                   ota (non-inverting) <-+  |
+ bias --+-- currents to rfilt, ota, ilim; RDY_H                         |               | pass + sense -- VOUT -- 1 uF
+ EN, RANGE, BYP --> lvlshift --> EN_H, R25_H, BYP_H          X -- follower -- GATE      |      |
+ RDY_H --> lvlshift --> RDY                                                           FB <-- fbdiv tap
+ CLK, EN, RDY --> eskora_seq (DVDD) --> BYP              ilim: integrated excess of the sense current into FB
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Domain | Function |
+|---|---|---|
+| VIN | 2.9 to 3.6 V | input supply of every analog block |
+| GND | 0 V | ground |
+| VOUT | 1.8 or 2.5 V | regulated output, 0 to 20 mA, 1 uF external |
+| VSENSE | VOUT | top of the feedback divider, tied to VOUT at the load |
+| VREF | 1.2 V | reference input, 10 kohm source |
+| DVDD | 1.08 to 1.32 V | supply of the level-shifter inputs and of the sequencer |
+| EN | DVDD logic | enable; must be low while DVDD rises or falls |
+| RANGE | DVDD logic | 0 selects 1.8 V, 1 selects 2.5 V |
+| BYP | DVDD logic | from the sequencer, closes the filter bypass |
+| RDY | DVDD logic | to the sequencer, high once the bias current is up and VIN is above about 2.6 V |
+
+The sequencer (rtl/eskora_seq.sv) sets BYP as soon as EN and RDY are high, without a clock, and clears
+it after 160 clocks of CLK (1 MHz) counted behind a two-flop synchroniser. EN or RDY low clears the
+count and BYP at once. Without a clock, BYP stays closed and the regulator works from the unfiltered
+reference, so the noise figure needs the clock.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| bias | ip/bias.spice | beta multiplier with rppd and start-up, enable, RDY detector, sink outputs of 5, 1 and 2 uA |
+| lvlshift | ip/lvlshift.spice | three DVDD-to-VIN latches for EN, RANGE and BYP, one VIN-to-DVDD shifter for RDY |
+| rfilt | ip/rfilt.spice | Mr, Mb, the sink that returns Mb's current, bypass switch, Cf |
+| ota | ip/ota.spice | input pair, mirrors with a cascoded VIN-side branch, wide-swing sink, 300 kohm gain-setting load, follower, disable |
+| pass | ip/pass.spice | main PMOS (2000/0.45) and sense PMOS (2/0.45) |
+| ilim | ip/ilim.spice | sense drain held at VOUT, threshold from VREF over rppd, integrator, degenerated PMOS into FB |
+| fbdiv | ip/fbdiv.spice | 100 kohm rppd string with NMOS tap switches |
+
+ip/eskora_ldo.spice connects the blocks. Every block is a hand-written SPICE subcircuit of sg13_hv MOS,
+rppd and cap_cmim, with estimated wire loads.
+
+## Building and checking
+
+Two commands do all the set-up on a machine with the tools below:
+
+- `make` builds the sequencer and simulates every bench at the typical corner, printing its figures.
+- `make check` runs the CI check: the sequencer test, the known-answer tests of the benches'
+  measurements, and `signoff run signoff/eskora.toml`.
+
+`make review` repeats the design review's runs that no row holds and records them in
+doc/review_runs.txt.
+
+The project needs these tools, all present on the machine image: ngspice 45 with XSPICE and d_cosim,
+Icarus Verilog 13, tclsh, GNU make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`,
+the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in
+signoff/pending, which CI prints first.
+
+The specification asks for a script of the project's own that measures two layout rules (substrate
+ties within 20 um of every N+ area, LU.b, and the spacing beside wide lines). That request is declined:
+signoff's DRC runs the kit's full deck, which holds both rules, and the project writes no check that
+signoff makes.
+
+CHECK_TIME
