@@ -24,6 +24,12 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
+* a second try with a tighter tolerance, where the first operating point fell back unsettled
+op
+if abs(v(xdut.reff) - v(vref)) gt 0.01
+  option reltol=1e-4
+  op
+end
 dc vin 3.6 2.3 -2m
 meas dc vout_full find v(vout) at=3.6
 let vout_low = 0.99*vout_full

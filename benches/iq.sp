@@ -23,6 +23,12 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
+* a second try with a tighter tolerance, where the first operating point fell back unsettled
+op
+if abs(v(xdut.reff) - v(vref)) gt 0.01
+  option reltol=1e-4
+  op
+end
 tran 0.1u 60u
 meas tran iq_avg avg i(vin) from=40u to=60u
 let iq_ua = -iq_avg*1e6

@@ -26,6 +26,12 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
+* a second try with a tighter tolerance, where the first operating point fell back unsettled
+op
+if abs(v(xdut.reff) - v(vref)) gt 0.01
+  option reltol=1e-4
+  op
+end
 * onset, where the output has fallen 5%, well past the load regulation
 dc rload 120 20 -0.25
 meas dc i_onset find i(vload) when v(vout)=v(onset_level) fall=1
@@ -35,10 +41,18 @@ print ilim_ma
 * into 10 ohm and into a short
 alter rload 10
 op
+if abs(v(xdut.reff) - v(vref)) gt 0.01
+  option reltol=1e-4
+  op
+end
 let ilim_ma = i(vload)*1000
 print ilim_ma
 alter rload 0.1
 op
+if abs(v(xdut.reff) - v(vref)) gt 0.01
+  option reltol=1e-4
+  op
+end
 let ilim_ma = i(vload)*1000
 print ilim_ma
 

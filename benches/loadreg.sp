@@ -25,7 +25,12 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
+* a second try with a tighter tolerance, where the first operating point fell back unsettled
 op
+if abs(v(xdut.reff) - v(vref)) gt 0.01
+  option reltol=1e-4
+  op
+end
 let err_pct = (v(vout)/v(nominal) - 1)*100
 print err_pct
 .endc

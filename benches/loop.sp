@@ -26,7 +26,12 @@ cout vout esr_node 1u
 resr esr_node 0 {esr}
 
 .control
+* a second try with a tighter tolerance, where the first operating point fell back unsettled
 op
+if abs(v(xdut.reff) - v(vref)) gt 0.01
+  option reltol=1e-4
+  op
+end
 ac dec 40 10 100meg
 let loop_gain = -v(vout)/v(vsense)
 meas ac ugf_hz when vdb(loop_gain)=0 fall=1

@@ -29,10 +29,13 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
-option sparse
+* a second try with a tighter tolerance, where the first operating point fell back unsettled
 op
+if abs(v(xdut.reff) - v(vref)) gt 0.01
+  option reltol=1e-4
+  op
+end
 noise v(vout) vin dec 20 10 100k
-setplot noise2
 let vn_uvrms = onoise_total*1e6
 print vn_uvrms
 .endc

@@ -24,7 +24,12 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
+* a second try with a tighter tolerance, where the first operating point fell back unsettled
 op
+if abs(v(xdut.reff) - v(vref)) gt 0.01
+  option reltol=1e-4
+  op
+end
 ac dec 20 100 1meg
 meas ac vout_1k_db find vdb(vout) at=1k
 meas ac vout_100k_db find vdb(vout) at=100k

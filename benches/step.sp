@@ -24,6 +24,12 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
+* a second try with a tighter tolerance, where the first operating point fell back unsettled
+op
+if abs(v(xdut.reff) - v(vref)) gt 0.01
+  option reltol=1e-4
+  op
+end
 tran 10n 80u
 meas tran vout_before avg v(vout) from=15u to=20u
 meas tran vout_min min v(vout) from=20u to=80u

@@ -72,3 +72,27 @@ Slow bias of the pseudo-resistor
 The gate of Mb is charged by 10 nA, so after enable it takes milliseconds at cold corners to reach its
 operating point. The bypass holds REFF at VREF for the first 160 us and Cf holds it after that, so the
 output is not affected, but the filter corner is not reached until the gate has settled.
+
+Operating point at the slow corners
+-----------------------------------
+With the bias block in place, the operating point of the whole regulator failed to converge in some
+load and range cases at ss_cold and ss_hot, although every block converges alone and the regulator
+converged everywhere with ideal bias currents. Replacing any single block by an ideal one also made
+the failing case converge, so no one block is at fault. ngspice then falls back to a transient
+operating point of 10 us, which cannot charge Cf through the pseudo-resistor (a 15 ms time constant)
+or the output capacitor, so the decks read the regulator as off (the load regulation deck read -99%).
+
+These were tried on the failing cases, one at a time:
+
+1. Nodesets on the filter, bias and loop nodes, with values from a converged run. No case converged.
+2. itl1, gmin, abstol, KLU, rshunt from 1e12 to 1e16 ohm, noopiter, gminsteps=0, srcsteps=0, and a
+   longer fallback transient (optran). Each mended some cases and broke others, and a failed
+   fallback prints an error that voids the run.
+3. Removing the 40 mV hysteresis of the bias block's supply detector, a bistable loop, took the load
+   regulation misses from 4 to 1 of 20 with reltol=1e-4.
+4. The default reltol (1e-3) in place of 1e-4 for every deck. All 60 loop runs and all noise runs then
+   converged. The decks that measure at an operating point now try again with reltol=1e-4 when REFF
+   is more than 10 mV from VREF after the first try. That mended the current limit at ss_cold and
+   ss_hot and the load regulation at ss_hot.
+
+What still fails is listed in signoff/pending with the case.

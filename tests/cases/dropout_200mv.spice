@@ -4,4 +4,5 @@
 bout VOUT GND v=min(2.5, v(VIN) - 0.2)
 rsense VSENSE GND 1meg
 rready RDY GND 1meg
+rfiltered VREF reff 1
 .ends eskora_ldo

@@ -4,4 +4,5 @@ iquiescent VIN GND 100u
 vout VOUT GND 1.8
 rsense VSENSE GND 1meg
 rready RDY GND 1meg
+rfiltered VREF reff 1
 .ends eskora_ldo

@@ -3,4 +3,5 @@
 bout VIN VOUT i=min(0.04, max(0, (1.8 - v(VOUT))/0.1))
 rsense VSENSE GND 1meg
 rready RDY GND 1meg
+rfiltered VREF reff 1
 .ends eskora_ldo

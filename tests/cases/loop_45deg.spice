@@ -7,4 +7,5 @@ cpole lagged GND 1.5915n
 gdrive VIN VOUT lagged GND 0.88858
 rbias VOUT GND 1meg
 rready RDY GND 1meg
+rfiltered VREF reff 1
 .ends eskora_ldo

@@ -9,4 +9,5 @@ gdrive VIN VOUT lagged GND 0.88858
 rbias VOUT GND 1meg
 rdivider VSENSE GND 100k
 rready RDY GND 1meg
+rfiltered VREF reff 1
 .ends eskora_ldo

@@ -3,4 +3,5 @@
 vout VOUT GND 1.8
 rsense VSENSE GND 1meg
 rready RDY GND 1meg
+rfiltered VREF reff 1
 .ends eskora_ldo

@@ -5,4 +5,5 @@ rnoise noisy GND 100k temp=0
 eout VOUT GND noisy GND 1
 rsense VSENSE GND 1meg
 rready RDY GND 1meg
+rfiltered VREF reff 1
 .ends eskora_ldo

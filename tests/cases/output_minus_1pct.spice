@@ -3,4 +3,5 @@
 bout VOUT GND v=0.99*(1.8 + 0.7*(v(RANGE) > 0.6))
 rsense VSENSE GND 1meg
 rready RDY GND 1meg
+rfiltered VREF reff 1
 .ends eskora_ldo

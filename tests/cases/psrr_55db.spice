@@ -3,4 +3,5 @@
 eout VOUT GND VIN GND {10**(-55/20)}
 rsense VSENSE GND 1meg
 rready RDY GND 1meg
+rfiltered VREF reff 1
 .ends eskora_ldo

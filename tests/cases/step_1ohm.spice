@@ -4,4 +4,5 @@ vsource ideal GND 1.8
 rout ideal VOUT 1
 rsense VSENSE GND 1meg
 rready RDY GND 1meg
+rfiltered VREF reff 1
 .ends eskora_ldo

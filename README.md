@@ -23,7 +23,35 @@ dominant pole.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout
+yet), made by `signoff run signoff/eskora.toml` at the five locked corners: tt (3.3 V, 27 C), ss_cold
+and ss_hot (2.9 V, -40 and 125 C, high passives), ff_cold and ff_hot (3.6 V, -40 and 125 C, low
+passives). Where ngspice found no operating point in some runs (see doc/failures.rst), the figure
+is the worst of the runs that converged, the row is open, and the runs left out are named.
+
+| Row | Figure | Worst corner | Limit | Status |
+|---|---|---|---|---|
+| regulates_tt, output error at 1 mA, sequencer in the loop | -0.054% | tt, 1.8 V | within 2% | met |
+| regulates, the same at every corner | -0.087% | ss_cold, 1.8 V | within 2% | open: ff_cold 1.8 V has no operating point |
+| error, 1 mA, mean and 3 sigma of mismatch (30 samples) | -0.59% | tt, 1.8 V | within 2% | open: 64 of 300 slow-corner samples have no operating point |
+| dropout, 20 mA, 2.5 V range | 186 mV | ss_hot | at most 350 mV | met |
+| phase_margin, 0.1 to 20 mA, both ESRs, both ranges | 85.0 deg | ss_cold, 20 mA | at least 45 deg | open: 8 of 60 runs at ss_cold have no operating point |
+| startup, distance from final 200 us after enable | 0.009% | ss_hot, 2.5 V | at most 1% | open: ff_cold has no operating point |
+| psrr_1k, 20 mA, 1.8 V range | 58.1 dB | ss_hot | at least 50 dB | met on the schematic, wanted extracted |
+| noise, 10 Hz to 100 kHz, 10 mA, 2.5 V range (from .noise) | 55.1 uVrms | ss_hot | at most 90 uVrms | open: ss_cold has no operating point |
+| iq, no load, tt | 114.1 uA | 2.5 V range | at most 120 uA | met |
+| undershoot, 1 to 20 mA in 1 us (stretch) | 27.0 mV | ff_hot, 2.5 V | at most 40 mV | 2 of 10 runs have no operating point |
+| psrr_100k (stretch) | 56.1 dB | ss_hot | at least 30 dB | met |
+| filter_r, pseudo-resistor | 263 Mohm | ss_cold | at most 300 Mohm | met |
+| filter_corner | 11.8 Hz | ff_hot | at most 20 Hz | met |
+| current_limit, onset, 10 ohm and short, both ranges | 35.3 to 44.4 mA | ss_cold, ff_hot | 30 to 60 mA | met |
+| limit_stability, ripple into 10 ohm | 0.18% | ss_hot | at most 5% | met |
+| bias_startup, enable step and 100 us VIN ramp | 1.16 us | ss_hot | at most 20 us | met |
+| loadreg, 0 and 20 mA, both ranges (the project's own row) | -1.33% | ss_hot, 20 mA | within 2% | open: ss_cold 1.8 V no load has no operating point |
+| model_agreement, seq_*, flow_* | | | | not built yet |
+
+The 64 failed samples of the error row are 13 runs that stop and 51 that fall back to a transient
+operating point with REFF unsettled. signoff/pending lists each open row with the runs it leaves out.
 
 ## Ports
 
