@@ -91,3 +91,22 @@ and were taken up with the first circuit. A case is closed only by the run in it
      - Both rows stay open until the extracted ota and rfilt are simulated in a configuration of
        kind analog.
      - listed in signoff/pending until then.
+
+Review runs
+-----------
+
+``make review`` repeats the runs that no row holds and writes them to review_runs.txt, all on the
+schematic. In the last recorded run:
+
+- R2: v(GATE)/v(VIN) at 1 kHz was 1.006 to 1.015 over the five corners, and the 1 kHz PSRR 58.1 to
+  67.5 dB.
+- R3: the OTA and follower gave 29.7 to 33.8 dB, with the first pole at 5.6 to 7.3 MHz and the phase
+  45 degrees past it at 8.1 to 10.3 MHz, against a worst crossover of 0.59 MHz (ff_cold, 0.3 ohm).
+- R5: at ss_cold, 20 mA, 10 mohm, the break at VOUT and double injection both read 84.97 degrees.
+- R6, S2: the limit loop, broken at the current it feeds into FB, crossed at 19 kHz to 1.2 MHz with
+  83 to 128 degrees, except into a short at ss_cold, where no crossing was found.
+- R7: with VIN arriving 30 us after EN, func read -0.083% to +0.026% at every corner.
+- R8: at ff_hot and no load the output was 0.57% to 0.61% high.
+- R9: with the clock stopped after 5 and after 100 cycles, func read -0.058% and -0.050% at tt.
+- R10: at ss_hot and ss_cold on the 2.5 V range, REFF - VREF was -0.002 mV when BYP opened and 0.017
+  to 0.027 mV at 200 us.
