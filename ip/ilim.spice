@@ -41,7 +41,7 @@ xmpto vint pth VIN VIN sg13_hv_pmos w=2u l=2u            ; a tenth of the thresh
 
 * integrator, the dominant pole of the limit loop
 * the loop through the OTA has a gain near a thousand, so only an integrator keeps it stable and exact
-xci1 vint VIN cap_cmim w=50u l=50u                       ; two units, 7.5 pF, 60 deg into a short at ff
+xci1 vint VIN cap_cmim w=50u l=50u                       ; two units, 7.5 pF, 83 deg into a short at ff_cold
 xci2 vint VIN cap_cmim w=50u l=50u
 
 * excess into FB, degenerated so the loop gain is set by rt

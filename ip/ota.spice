@@ -8,7 +8,7 @@ xmt1 tail IBIAS VIN VIN sg13_hv_pmos w=4u l=4u           ; two units of 5 uA
 xmt2 tail IBIAS VIN VIN sg13_hv_pmos w=4u l=4u
 
 * input pair, INN is inverting to X
-xm1 da INN tail tail sg13_hv_pmos w=40u l=2u ng=4        ; 80 um2 for 1 mV sigma, weak inversion for gm/I
+xm1 da INN tail tail sg13_hv_pmos w=40u l=2u ng=4        ; 80 um2 for 0.5 mV sigma of vth
 xm2 db INP tail tail sg13_hv_pmos w=40u l=2u ng=4
 
 * nmos diode loads

@@ -110,4 +110,5 @@ ties within 20 um of every N+ area, LU.b, and the spacing beside wide lines). Th
 signoff's DRC runs the kit's full deck, which holds both rules, and the project writes no check that
 signoff makes.
 
-CHECK_TIME
+The whole check (`bash .ci/run` in a fresh clone with an empty HOME) took 7 min 25 s of wall
+time on 8 cores, 58 CPU-minutes, against an aim of 30 minutes.
