@@ -19,7 +19,6 @@ ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
 
-
 .model sequencer d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/eskora_seq.vvp"]
 .model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=1n t_fall=1n

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while the circuit was built, with its cause and its fix. Figures are from the
-schematic at the typical corner unless a corner is named.
+schematic, at the typical corner unless a corner is named, and come from runs of the project's decks
+with ngspice made while the block was designed. Those runs are not kept. The figures of the finished
+design are in the README and in review_runs.txt.
 
 Tap switch clamped FB in a short
 --------------------------------
@@ -96,3 +98,22 @@ These were tried on the failing cases, one at a time:
    ss_hot and the load regulation at ss_hot.
 
 What still fails is listed in signoff/pending with the case.
+
+Bypass leakage onto REFF
+------------------------
+The first bypass switch of rfilt had its PMOS well on VIN. At ff_hot the drain junction put 16.7 pA
+onto REFF, above the 10 pA that keeps the leakage error below 0.25% through the pseudo-resistor. The
+well is now tied to REFIN, and the leakage onto REFF is 0.1 pA or less at every corner.
+
+Level shifter woke up high
+--------------------------
+With equal pull-downs, the DVDD-to-VIN latches woke with their outputs high in 5 of 6 mismatch runs
+at ff_hot with a 10 ms VIN ramp and DVDD absent. A 25 fF cap_cmim from VIN lifts one latch node on a
+fast ramp, and the pull-down on the other node is now the wider one, so it leaks harder on a slow
+ramp. 160 runs over the corners, four ramp times and eight seeds then all woke low.
+
+Time step at the enable edge of the bias block
+----------------------------------------------
+Early versions of the bias block stopped at ss_hot with "timestep too small" inside the core at a
+sharp falling edge of EN, and the failure came and went with small unrelated changes. The final
+netlist passes its bench at every corner, but the edge remains a weak point of the transient decks.

@@ -6,9 +6,9 @@ loads of 0 to 20 mA from -40 to 125 C, with a 1 uF external capacitor of 10 mohm
 
 The 1.2 V reference passes through a low-pass filter before the error amplifier. Its resistor is a
 subthreshold NMOS at zero drain-source voltage (Mr), biased by a diode-connected partner 90 times
-wider (Mb), so that R = UT*N/I(Mb), about 200 to 260 Mohm. With 75 pF of cap_cmim the corner stays
-below 12 Hz at every corner, and the reference's 300 nV/rtHz no longer reaches the output. A single
-stage PMOS-input current-mirror OTA, whose gain of 32 dB is set by a resistor against the constant-gm
+wider (Mb), so that R = UT*N/I(Mb), 198 to 263 Mohm. With 75 pF of cap_cmim the corner stays below
+12 Hz at every corner (filter bench, schematic, in the results below), and the reference's 300 nV/rtHz no longer reaches the output. A single
+stage PMOS-input current-mirror OTA, whose gain of 29.7 to 33.8 dB (ota_poles in make review, schematic) is set by a resistor against the constant-gm
 bias, drives a 2 mm PMOS pass device through a PMOS source follower. The output capacitor sets the
 dominant pole.
 
