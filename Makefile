@@ -6,6 +6,7 @@ JOBS ?= $(shell nproc)
 
 IVERILOG ?= iverilog
 NGSPICE ?= ngspice
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 
 TYPICAL := func loadreg error dropout loop startup psrr noise iq step limit bias filter
@@ -13,7 +14,7 @@ TYPICAL := func loadreg error dropout loop startup psrr noise iq step limit bias
 # stop with the name of a missing tool
 require = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) is not installed, it is needed for $@" >&2; exit 1; }
 
-.PHONY: all sim check kit rtl seq-sim measure review
+.PHONY: all sim check kit rtl seq-sim measure review layout
 
 all: sim
 
@@ -36,6 +37,14 @@ seq-sim: $(BUILD)/rtl/eskora_seq.vvp tests/seq/seq.sp
 	cd $(BUILD)/seq && $(NGSPICE) -b seq.sp > seq.log 2>&1 || { cat seq.log; exit 1; }
 	@grep -E '^(fail:|[a-z_]+ = )' $(BUILD)/seq/seq.log
 	@grep -qx 'seq_failures = 0' $(BUILD)/seq/seq.log || { echo "seq-sim failed, see $(BUILD)/seq/seq.log" >&2; exit 1; }
+
+# drawn blocks, one KLayout script each
+LAYOUT := ota rfilt
+layout: $(LAYOUT:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
 
 # every bench at the typical corner, figures only
 sim: kit rtl

@@ -5,33 +5,44 @@ Eskora output error at 1 mA with mismatch
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 dvdd=1.2 range=0 iload=1m
+.option abstol=1e-14
 
-vin vin 0 {vdd}
+* the pwl shapes are a power-up for the settling transient; op, ac and noise use the dc values
+vin vin 0 dc {vdd} pwl(0 0 20u {vdd})
 vdvdd dvdd 0 {dvdd}
 vref vref_source 0 1.2
 rref vref_source vref 10k
-ven en_source 0 {dvdd}
+ven en_source 0 dc {dvdd} pwl(0 0 25u 0 26u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
-vbyp byp_source 0 0
+vbyp byp_source 0 dc 0 pwl(0 {dvdd} 200u {dvdd} 201u 0)
 rbyp byp_source byp 1k
 
 xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
 crdy rdy 0 5f
 vnominal nominal 0 {1.8+0.7*range}
-iload vout 0 {iload}
+iload vout 0 dc {iload} pwl(0 0 150u 0 160u {iload})
 cout vout esr 1u
 resr esr 0 10m
 
 .control
-* a second try with a tighter tolerance, where the first operating point fell back unsettled
-op
-if abs(v(xdut.reff) - v(vref)) gt 0.01
-  option reltol=1e-4
+if $?settled
   op
+  if abs(v(xdut.reff) - v(vref)) gt 1e-4
+    echo "settle: REFF is more than 0.1 mV from VREF, so the operating point is not the true one"
+  else
+    let err_pct = (v(vout)/v(nominal) - 1)*100
+    print err_pct
+  end
+else
+  * power-up with the bypass closed, then the analysis from the nodesets that it wrote, because
+  * a cold operating point can land in a half-started bias or an uncharged filter
+  set settled
+  tran 0.5u 700u uic
+  wrnodev settle.ic
+  shell sh $ROOT/benches/nodesets.sh settle.ic settled.sp
+  source settled.sp
 end
-let err_pct = (v(vout)/v(nominal) - 1)*100
-print err_pct
 .endc
 .end

@@ -1,66 +1,80 @@
-rfilt reference filter: resistance, corner, dc error and charge time
+rfilt reference filter fed by the bias block: resistance, corner, dc error and charge time
 .include ../ip/rfilt.spice
+.include ../ip/bias.spice
+.include ../ip/ota.spice
 .lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3
+.option abstol=1e-14
 
-vin vin 0 {vdd}
+* the pwl shapes are a power-up for the settling transient, which also times the charge of cf;
+* op and ac use the dc values
+vin vin 0 dc {vdd} pwl(0 0 20u {vdd})
 vref ref 0 1.2 ac 1
 rref ref refin 10k
 
-* bias block stand-in, 1 uA at 27 C rising as T^1.5 like the constant-gm source
-bbias ibias 0 i=1u*((temper+273.15)/300.15)^1.5
+* bias block enabled, its VIN-domain controls driven through 1 kohm
+ven en_source 0 {vdd}
+ren en_source en_h 1k
+venb enb_source 0 0
+renb enb_source enb_h 1k
+xbias vin 0 en_h enb_h rdy_h iota ifilt ilim bias
+crdy rdy_h 0 5f
+vilim ilim_load 0 {vdd}
+rilim ilim_load ilim 100k
 
-* byp stays open for op and ac, and closes at 10 ns in the transient
-vbyp byp_source 0 pwl(0 0 10n 0 11n {vdd})
+* byp stays open for op and ac, and is closed from 100 to 300 us in the transient
+vbyp byp_source 0 dc 0 pwl(0 0 100u 0 100.001u {vdd} 300u {vdd} 300.001u 0)
 rbyp byp_source byp 1k
-vbypb bypb_source 0 pwl(0 {vdd} 10n {vdd} 11n 0)
+vbypb bypb_source 0 dc {vdd} pwl(0 {vdd} 100u {vdd} 100.001u 0 300u 0 300.001u {vdd})
 rbypb bypb_source bypb 1k
 
-xdut vin 0 refin reff byp bypb ibias rfilt
+xdut vin 0 refin reff byp bypb ifilt rfilt
 
-* ota input device as load
-vota_source ota_source 0 2.3
-vota_drain ota_drain 0 1.0
-xota ota_drain reff ota_source ota_source sg13_hv_pmos w=20u l=2u
+* the error amplifier as load, its other input on the reference
+xota vin 0 reff refin gate en_h iota ota
+cgate gate vin 10p
 
 * current injection for r, active only in the second ac run
 iinject 0 reff dc 0 ac 0
 
-* cf empty at the start of the transient
-.ic v(reff)=0
-
 .control
-save v(refin) v(reff) i(vin)
+if $?settled
+  save v(refin) v(reff)
+  op
+  let reff_err_mv = (v(reff) - v(refin))*1e3
+  let iref_na = (1.2 - v(refin))/10k*1e9
+  if abs(reff_err_mv) gt 0.1
+    echo "settle: REFF is more than 0.1 mV from REFIN, so the operating point is not the true one"
+  else
+    echo "reff_err_mv = $&reff_err_mv"
+    echo "iref_na = $&iref_na"
 
-op
-let reff_err_mv = (v(reff) - v(refin))*1e3
-let iref_na = (1.2 - v(refin))/10k*1e9
-let iblock_ua = -i(vin)*1e6
-echo "reff_err_mv = $&reff_err_mv"
-echo "iref_na = $&iref_na"
-echo "iblock_ua = $&iblock_ua"
+    ac dec 50 10m 1k
+    let response = db(v(reff)/v(refin))
+    meas ac fc_hz when response=-3
 
-ac dec 50 10m 1k
-let response = db(v(reff)/v(refin))
-meas ac fc_hz when response=-3
-
-* at 1 mHz the reactance of cf is thousands of times r, so the real part of the drop across mr is r
-alter vref acmag=0
-alter iinject acmag=1
-ac lin 1 1m 1m
-let r_mohm = real(v(reff) - v(refin))/1e6
-echo "r_mohm = $&r_mohm"
-
-* last time reff is more than 1 mV from the settled refin, from the middle of the byp edge
-tran 10n 40u
-let points = length(v(reff))
-let gap = v(refin)[points-1] - v(reff)
-let above = gap gt 1m
-let last = vecmax(above*vector(points))
-let t_cross = time[last] + (time[last+1] - time[last])*(gap[last] - 1m)/(gap[last] - gap[last+1])
-let t_charge_us = (t_cross - 10.5n)*1e6
-echo "t_charge_us = $&t_charge_us"
+    * at 1 mHz the reactance of cf is thousands of times r, so the real part of the drop across mr is r
+    alter vref acmag=0
+    alter iinject acmag=1
+    ac lin 1 1m 1m
+    let r_mohm = real(v(reff) - v(refin))/1e6
+    echo "r_mohm = $&r_mohm"
+  end
+else
+  * power-up, the bypass closed on an empty cf, then the analysis from the nodesets that it wrote
+  set settled
+  save v(refin) v(reff)
+  tran 0.5u 1.5m uic
+  let gap = v(refin) - v(reff)
+  meas tran t_near when gap=1m fall=last from=100u to=300u
+  let t_charge_us = (t_near - 100u)*1e6
+  echo "t_charge_us = $&t_charge_us"
+  wrnodev settle.ic
+  shell sh $ROOT/benches/nodesets.sh settle.ic settled.sp
+  source settled.sp
+end
 .endc
 .end

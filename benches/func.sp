@@ -10,7 +10,8 @@ Eskora enabled by its sequencer, regulating at 1 mA
 .param vin_delay=0 clock_cycles=1e6
 .csparam t_enable={t_enable}
 
-vin vin 0 pwl(0 {vdd*(vin_delay==0)} {t_enable+vin_delay} {vdd*(vin_delay==0)} {t_enable+vin_delay+50u} {vdd})
+* every node starts at 0 V, and VIN ramps up before enable unless it is delayed
+vin vin 0 pwl(0 0 5u {vdd*(vin_delay==0)} {t_enable+vin_delay} {vdd*(vin_delay==0)} {t_enable+vin_delay+50u} {vdd})
 vdvdd dvdd 0 {dvdd}
 vref vref_source 0 1.2
 rref vref_source vref 10k
@@ -41,7 +42,7 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
-tran 0.1u 300u
+tran 0.1u 300u uic
 meas tran vout_end avg v(vout) from=290u to=300u
 meas tran vout_nominal find v(nominal) at=300u
 let vout_err_pct = (vout_end/vout_nominal - 1)*100

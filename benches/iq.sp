@@ -6,15 +6,16 @@ Eskora quiescent current at no load
 
 .param vdd=3.3 dvdd=1.2 range=0
 
-vin vin 0 {vdd}
+* power-up, then the current at rest with the bypass open
+vin vin 0 pwl(0 0 20u {vdd})
 vdvdd dvdd 0 {dvdd}
 vref vref_source 0 1.2
 rref vref_source vref 10k
-ven en_source 0 {dvdd}
+ven en_source 0 pwl(0 0 25u 0 26u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
-vbyp byp_source 0 0
+vbyp byp_source 0 pwl(0 {dvdd} 200u {dvdd} 201u 0)
 rbyp byp_source byp 1k
 
 xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
@@ -23,14 +24,8 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
-* a second try with a tighter tolerance, where the first operating point fell back unsettled
-op
-if abs(v(xdut.reff) - v(vref)) gt 0.01
-  option reltol=1e-4
-  op
-end
-tran 0.1u 60u
-meas tran iq_avg avg i(vin) from=40u to=60u
+tran 0.5u 700u uic
+meas tran iq_avg avg i(vin) from=650u to=700u
 let iq_ua = -iq_avg*1e6
 print iq_ua
 .endc

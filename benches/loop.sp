@@ -5,39 +5,56 @@ Eskora loop gain, broken between the output and the divider top
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 dvdd=1.2 range=0 iload=20m esr=10m
+.option abstol=1e-14
 
-vin vin 0 {vdd}
+* the pwl shapes are a power-up for the settling transient; op, ac and noise use the dc values
+vin vin 0 dc {vdd} pwl(0 0 20u {vdd})
 vdvdd dvdd 0 {dvdd}
 vref vref_source 0 1.2
 rref vref_source vref 10k
-ven en_source 0 {dvdd}
+ven en_source 0 dc {dvdd} pwl(0 0 25u 0 26u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
-vbyp byp_source 0 0
+vbyp byp_source 0 dc 0 pwl(0 {dvdd} 200u {dvdd} 201u 0)
 rbyp byp_source byp 1k
 
 * the divider input is 100 kohm against the output's few ohms, so a series source reads the loop
 vinject vsense vout dc 0 ac 1
 xdut vin 0 vout vsense vref dvdd en range byp rdy eskora_ldo
 crdy rdy 0 5f
-iload vout 0 {iload}
+iload vout 0 dc {iload} pwl(0 0 150u 0 160u {iload})
 cout vout esr_node 1u
 resr esr_node 0 {esr}
 
 .control
-* a second try with a tighter tolerance, where the first operating point fell back unsettled
-op
-if abs(v(xdut.reff) - v(vref)) gt 0.01
-  option reltol=1e-4
+if $?settled
   op
+  if abs(v(xdut.reff) - v(vref)) gt 1e-4
+    echo "settle: REFF is more than 0.1 mV from VREF, so the operating point is not the true one"
+  else
+    * the output pole sits near 3 Hz at 0.1 mA, so the sign of the feedback is read at 0.1 Hz
+    ac dec 40 0.1 100meg
+    let loop_gain = -v(vout)/v(vsense)
+    let phase_deg = 180/pi*cph(loop_gain)
+    meas ac phase_low_deg find phase_deg at=0.1
+    meas ac ugf_hz when vdb(loop_gain)=0 fall=1
+    meas ac phase_ugf_deg find phase_deg at=ugf_hz
+    if abs(phase_low_deg) gt 5
+      echo "loop: the phase at 0.1 Hz is $&phase_low_deg deg, so the feedback is not negative"
+    else
+      let pm_deg = 180 + phase_ugf_deg
+      print pm_deg
+    end
+  end
+else
+  * power-up with the bypass closed, then the analysis from the nodesets that it wrote, because
+  * a cold operating point can land in a half-started bias or an uncharged filter
+  set settled
+  tran 0.5u 700u uic
+  wrnodev settle.ic
+  shell sh $ROOT/benches/nodesets.sh settle.ic settled.sp
+  source settled.sp
 end
-ac dec 40 10 100meg
-let loop_gain = -v(vout)/v(vsense)
-meas ac ugf_hz when vdb(loop_gain)=0 fall=1
-meas ac phase_rad find vp(loop_gain) at=ugf_hz
-meas ac dc_gain_db find vdb(loop_gain) at=10
-let pm_deg = 180 + phase_rad*180/pi
-print pm_deg
 .endc
 .end

@@ -5,38 +5,49 @@ Eskora output noise, 2.5 V range at 10 mA, estimated from .noise
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 dvdd=1.2 range=1 iload=10m
+.option abstol=1e-14
 * 300 nV/rtHz of reference noise from a resistor held at 27 C, so it does not follow the corner
 * ngspice reads a resistor's temp as an offset from 27 C, so temp=0 is what holds it there
 .param noise_gain={300n/sqrt(4*1.380649e-23*300.15*1meg)}
 
-vin vin 0 dc {vdd} ac 1
+* the pwl shapes are a power-up for the settling transient; op, ac and noise use the dc values
+vin vin 0 dc {vdd} ac 1 pwl(0 0 20u {vdd})
 vdvdd dvdd 0 {dvdd}
 rnoise reference_noise 0 1meg temp=0
 eref vref_noisy vref_dc reference_noise 0 {noise_gain}
 vref vref_dc 0 1.2
 rref vref_noisy vref 10k
-ven en_source 0 {dvdd}
+ven en_source 0 dc {dvdd} pwl(0 0 25u 0 26u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
-vbyp byp_source 0 0
+vbyp byp_source 0 dc 0 pwl(0 {dvdd} 200u {dvdd} 201u 0)
 rbyp byp_source byp 1k
 
 xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
 crdy rdy 0 5f
-iload vout 0 {iload}
+iload vout 0 dc {iload} pwl(0 0 150u 0 160u {iload})
 cout vout esr 1u
 resr esr 0 10m
 
 .control
-* a second try with a tighter tolerance, where the first operating point fell back unsettled
-op
-if abs(v(xdut.reff) - v(vref)) gt 0.01
-  option reltol=1e-4
+if $?settled
   op
+  if abs(v(xdut.reff) - v(vref)) gt 1e-4
+    echo "settle: REFF is more than 0.1 mV from VREF, so the operating point is not the true one"
+  else
+    noise v(vout) vin dec 20 10 100k
+    let vn_uvrms = onoise_total*1e6
+    print vn_uvrms
+  end
+else
+  * power-up with the bypass closed, then the analysis from the nodesets that it wrote, because
+  * a cold operating point can land in a half-started bias or an uncharged filter
+  set settled
+  tran 0.5u 700u uic
+  wrnodev settle.ic
+  shell sh $ROOT/benches/nodesets.sh settle.ic settled.sp
+  source settled.sp
 end
-noise v(vout) vin dec 20 10 100k
-let vn_uvrms = onoise_total*1e6
-print vn_uvrms
 .endc
 .end

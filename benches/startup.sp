@@ -8,7 +8,8 @@ Eskora start-up at 1 mA with the filter capacitor empty
 .param t_enable=10u
 .csparam t_enable={t_enable}
 
-vin vin 0 {vdd}
+* every node starts at 0 V, Cf empty, and VIN ramps up before enable
+vin vin 0 pwl(0 0 5u {vdd})
 vdvdd dvdd 0 {dvdd}
 vref vref_source 0 1.2
 rref vref_source vref 10k
@@ -35,14 +36,13 @@ crdy rdy 0 5f
 rload vout 0 {(1.8+0.7*range)/iload}
 cout vout esr 1u
 resr esr 0 10m
-.ic v(xdut.reff)=0
 
-* a second copy, enabled at once with its bypass closed for the first 20 us, gives the final value
+* a second copy, enabled at once with its bypass closed for the first 100 us, gives the final value
 * the sequencer's Icarus model runs once per process, and at cold corners the operating point of the
 * disabled copy falls back to a transient one, so the final value can't come from a later op
 rref_final vref_source vref_final 10k
 ren_final dvdd en_final 1k
-vbyp_final byp_final_source 0 pwl(0 {dvdd} 20u {dvdd} 20.001u 0)
+vbyp_final byp_final_source 0 pwl(0 {dvdd} 100u {dvdd} 100.001u 0)
 rbyp_final byp_final_source byp_final 1k
 xfinal vin 0 vout_final vout_final vref_final dvdd en_final range byp_final rdy_final eskora_ldo
 crdy_final rdy_final 0 5f
@@ -51,7 +51,7 @@ cout_final vout_final esr_final 1u
 resr_final esr_final 0 10m
 
 .control
-tran 0.1u 215u
+tran 0.1u 215u uic
 meas tran vout_200us find v(vout) at=210u
 meas tran t_open when v(byp)=0.5 fall=1
 meas tran reff_open find v(xdut.reff) at=t_open

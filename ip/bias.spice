@@ -22,9 +22,13 @@ xpdio pbias pbias VIN VIN sg13_hv_pmos w=4u l=10u ; matches xpmir
 * start-up
 xstart pbias start nbias GND sg13_hv_nmos w=0.3u l=10u ; weak, limits the current overshoot
 xstartsw startsw ENB_H VIN VIN sg13_hv_pmos w=0.5u l=0.45u ; switch
-xstartpu1 startmid ncas startsw VIN sg13_hv_pmos w=0.3u l=10u ; weak pull-up, 0.2 uA at tt
-xstartpu2 start ncas startmid VIN sg13_hv_pmos w=0.3u l=10u ; second half of the weak pull-up
-xstartpd start nbias GND GND sg13_hv_nmos w=4u l=8u ; unit, beats the pull-up once the loop runs
+* the pull-up has its gate on GND, so its kick stays at 14 to 48% of the unit current at
+* every corner; a gate on ncas let go at 4% of the unit at ss_cold
+xstartpu1 startpu1 GND startsw VIN sg13_hv_pmos w=0.3u l=25u ; long stack, 0.3 uA at tt
+xstartpu2 startpu2 GND startpu1 VIN sg13_hv_pmos w=0.3u l=25u ; stack
+xstartpu3 startpu3 GND startpu2 VIN sg13_hv_pmos w=0.3u l=25u ; stack
+xstartpu4 start GND startpu3 VIN sg13_hv_pmos w=0.3u l=25u ; stack
+xstartpd start nbias GND GND sg13_hv_nmos w=4u l=8u ; unit, twice the pull-up at the worst corner
 xstartoff start ENB_H GND GND sg13_hv_nmos w=0.5u l=0.45u ; switch
 
 * enable
@@ -57,8 +61,6 @@ xilimcas2 ILIM ncas ilims GND sg13_hv_nmos w=4u l=2u ; cascode unit
 * vinok rises once VIN exceeds ncas plus one vsg, about 2.5 V at tt.
 xvinpu vinok ncas VIN VIN sg13_hv_pmos w=2u l=2u ; sets the threshold
 xvinpd vinok nbias GND GND sg13_hv_nmos w=2u l=8u ; half unit, 0.5 uA
-xvininvp vinlow vinok VIN VIN sg13_hv_pmos w=0.6u l=0.45u ; minimum inverter
-xvininvn vinlow vinok GND GND sg13_hv_nmos w=0.3u l=0.45u ; minimum inverter
 
 * core running
 xrunpu running pbias VIN VIN sg13_hv_pmos w=1u l=10u ; quarter of xpdio, charges a gate only
@@ -96,7 +98,6 @@ cw_rdeg rdeg GND 3f
 cw_nmid nmid GND 3f
 cw_start start GND 3f
 cw_vinok vinok GND 3f
-cw_vinlow vinlow GND 3f
 cw_starved starved GND 3f
 cw_regulated regulated GND 3f
 cw_running running GND 3f

@@ -32,7 +32,7 @@ xm6b n6 db GND GND sg13_hv_nmos w=4u l=4u
 xm6c X ncas n6 GND sg13_hv_nmos w=8u l=1u                ; X must reach 0.5 V for dropout
 
 * gain-setting load: X to a vin-referenced level XB
-xrl X XB GND rppd w=0.5u l=290u b=1                      ; 300 kohm, gain 2*gm1*RL about 32 dB
+xrl X XB GND rppd w=0.5u l=71.955u b=7                   ; 300 kohm, gain 2*gm1*RL about 32 dB
 xmxa xa xa VIN VIN sg13_hv_pmos w=5u l=0.45u             ; pass replica at 2 mA load density
 xmxb XB XB xa xa sg13_hv_pmos w=2u l=0.45u               ; follower replica at its density
 xmxs XB ncas GND GND sg13_hv_nmos w=1u l=6u              ; 2.5 uA, copy of the cascode diode
@@ -49,9 +49,4 @@ xmf GND X GATE GATE sg13_hv_pmos w=20u l=0.45u           ; vsg about 0.9 V at 30
 * disable pulls the pass gate to VIN
 xmdis GATE EN_H VIN VIN sg13_hv_pmos w=4u l=0.45u
 
-* wire estimates
-cw_x X GND 10f
-cw_tail tail GND 10f
-cw_pm pm GND 5f
-cw_gate GATE GND 30f
 .ends ota

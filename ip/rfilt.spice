@@ -7,6 +7,14 @@ xmndiode nbias nbias GND GND sg13_hv_nmos w=100u l=5u ng=100 $ 100 unit fingers 
 xmpfeed gate IBIAS VIN VIN sg13_hv_pmos w=1u l=5u $ one unit, 10 nA into mb
 xmnsink REFIN nbias GND GND sg13_hv_nmos w=1u l=5u $ one unit, takes mb's 10 nA back out of refin
 
+* gate boost while the bypass is closed
+* 10 nA alone takes milliseconds to charge the mr and mb gates (about 17 pF), so forty more units
+* feed the gate while byp is high, and a matched sink takes them back out of refin
+xmpboost boostp IBIAS VIN VIN sg13_hv_pmos w=40u l=5u ng=40 $ forty units, 0.4 uA
+xmpboostsw gate BYPB_H boostp VIN sg13_hv_pmos w=1u l=0.45u $ switch
+xmnboost boostn nbias GND GND sg13_hv_nmos w=40u l=5u ng=40 $ forty units of mnsink
+xmnboostsw REFIN BYP_H boostn GND sg13_hv_nmos w=1u l=0.45u $ switch
+
 * pseudo-resistor and replica
 xmr REFF gate REFIN GND sg13_hv_nmos w=2u l=20u $ w/l 0.1 keeps it deep in weak inversion, long for matching
 xmb gate gate REFIN GND sg13_hv_nmos w=180u l=20u ng=90 $ 90 fingers of mr, about 265 Mohm at ss_cold
@@ -37,10 +45,5 @@ xcf17 REFF GND cap_cmim w=50u l=50u
 xcf18 REFF GND cap_cmim w=50u l=50u
 xcf19 REFF GND cap_cmim w=50u l=50u
 xcf20 REFF GND cap_cmim w=50u l=50u
-
-* wire estimates
-cw_gate gate GND 5f
-cw_ibias IBIAS GND 10f
-cw_nbias nbias GND 10f
 
 .ends rfilt

@@ -9,6 +9,8 @@ set work [file join $root build measure]
 set cases {
     {loop     pm_deg       loop_45deg        {range 0 iload 0.02 esr 0.01}  45.36  0.5}
     {loop     pm_deg       loop_no_crossing  {}                             fails  {}}
+    {loop     pm_deg       loop_minus_72deg  {range 0 iload 0.02 esr 0.01}  -72.41 0.5}
+    {loop     pm_deg       loop_positive     {range 0 iload 0.02 esr 0.01}  fails  {}}
     {psrr     psrr_1k_db   psrr_55db         {}                             55.0   0.05}
     {psrr     psrr_100k_db psrr_55db         {}                             55.0   0.05}
     {noise    vn_uvrms     noise_resistor    {}                             12.87  0.2}
@@ -38,6 +40,8 @@ proc deck {root bench standin parameters} {
     foreach line [split $text \n] {
         if {[regexp {^\.include\s+\S*(eskora_ldo|bias)\.spice} $line]} {
             lappend lines ".include [file join $root tests cases $standin.spice]"
+        } elseif {[string first {$ROOT} $line] >= 0} {
+            lappend lines [string map [list {$ROOT} $root] $line]
         } elseif {$line eq ".end"} {
             foreach {name value} $parameters {
                 lappend lines ".param $name=$value"

@@ -6,7 +6,7 @@ eerror error GND VREF VSENSE 1
 rpole error lagged 1k
 cpole lagged GND 1.5915n
 gdrive VIN VOUT lagged GND 0.88858
-rbias VOUT GND 1meg
+rbias VOUT GND 10k
 rdivider VSENSE GND 100k
 rready RDY GND 1meg
 rfiltered VREF reff 1

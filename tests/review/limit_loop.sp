@@ -5,6 +5,7 @@ Eskora current-limit loop gain in limit, by current injection where ilim feeds F
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 dvdd=1.2 range=0 rload=10
+.option abstol=1e-14
 
 * the top level again, with the ilim output brought out through an ammeter
 .subckt eskora_ldo_limit_break VIN GND VOUT VSENSE VREF DVDD EN RANGE BYP RDY FB FBI
@@ -17,15 +18,16 @@ xilim VIN GND VOUT SENSE FBI VREF EN_H ILIMB ilim
 xdiv VSENSE GND FB R25_H R25B_H fbdiv
 .ends eskora_ldo_limit_break
 
-vin vin 0 {vdd}
+* the pwl shapes are a power-up for the settling transient; op, ac and noise use the dc values
+vin vin 0 dc {vdd} pwl(0 0 20u {vdd})
 vdvdd dvdd 0 {dvdd}
 vref vref_source 0 1.2
 rref vref_source vref 10k
-ven en_source 0 {dvdd}
+ven en_source 0 dc {dvdd} pwl(0 0 25u 0 26u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
-vbyp byp_source 0 0
+vbyp byp_source 0 dc 0 pwl(0 {dvdd} 200u {dvdd} 201u 0)
 rbyp byp_source byp 1k
 
 * ilim is a current source into FB, so the loop is read as the current it returns per current injected
@@ -38,13 +40,34 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
-op
-print i(vin)
-ac dec 40 10 100meg
-let loop_gain = -i(vreturn)/(1 + i(vreturn))
-meas ac limit_ugf_hz when vdb(loop_gain)=0 fall=1
-meas ac limit_phase find vp(loop_gain) at=limit_ugf_hz
-let limit_pm_deg = 180 + limit_phase*180/pi
-print limit_pm_deg
+if $?settled
+  op
+  if abs(v(xdut.reff) - v(vref)) gt 1e-4
+    echo "settle: REFF is more than 0.1 mV from VREF, so the operating point is not the true one"
+  else
+    print i(vin)
+    * the limit integrator leaks, so its loop reads 0 deg well below its pole
+    ac dec 40 1m 100meg
+    let loop_gain = -i(vreturn)/(1 + i(vreturn))
+    let phase_deg = 180/pi*cph(loop_gain)
+    meas ac limit_low_deg find phase_deg at=1m
+    meas ac limit_ugf_hz when vdb(loop_gain)=0 fall=1
+    meas ac limit_phase find phase_deg at=limit_ugf_hz
+    if abs(limit_low_deg) gt 5
+      echo "limit_loop: the phase at 1 mHz is $&limit_low_deg deg, so the feedback is not negative"
+    else
+      let limit_pm_deg = 180 + limit_phase
+      print limit_pm_deg
+    end
+  end
+else
+  * power-up with the bypass closed, then the analysis from the nodesets that it wrote, because
+  * a cold operating point can land in a half-started bias or an uncharged filter
+  set settled
+  tran 0.5u 700u uic
+  wrnodev settle.ic
+  shell sh $ROOT/benches/nodesets.sh settle.ic settled.sp
+  source settled.sp
+end
 .endc
 .end
