@@ -4,35 +4,30 @@ Eskora load step, 1 to 20 mA in 1 us
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
-.param vdd=3.3 dvdd=1.2 range=0
+.param vdd=3.3 dvdd=1.2 range=0 esr=10m
 
-vin vin 0 {vdd}
+* a power-up with the bypass closed for 200 us, then the load step at 620 us, in one transient
+vin vin 0 pwl(0 0 20u {vdd})
 vdvdd dvdd 0 {dvdd}
 vref vref_source 0 1.2
 rref vref_source vref 10k
-ven en_source 0 {dvdd}
+ven en_source 0 pwl(0 0 25u 0 26u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
-vbyp byp_source 0 0
+vbyp byp_source 0 pwl(0 {dvdd} 200u {dvdd} 201u 0)
 rbyp byp_source byp 1k
 
 xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
 crdy rdy 0 5f
-iload vout 0 pwl(0 1m 20u 1m 21u 20m)
+iload vout 0 pwl(0 0 150u 0 160u 1m 620u 1m 621u 20m)
 cout vout esr 1u
-resr esr 0 10m
+resr esr 0 {esr}
 
 .control
-* a second try with a tighter tolerance, where the first operating point fell back unsettled
-op
-if abs(v(xdut.reff) - v(vref)) gt 0.01
-  option reltol=1e-4
-  op
-end
-tran 10n 80u
-meas tran vout_before avg v(vout) from=15u to=20u
-meas tran vout_min min v(vout) from=20u to=80u
+tran 0.1u 700u uic
+meas tran vout_before avg v(vout) from=615u to=620u
+meas tran vout_min min v(vout) from=620u to=700u
 let undershoot_mv = (vout_before - vout_min)*1000
 print undershoot_mv
 .endc
