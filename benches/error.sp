@@ -16,13 +16,13 @@ ven en_source 0 dc {dvdd} pwl(0 0 25u 0 26u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
-vbyp byp_source 0 dc 0 pwl(0 {dvdd} 200u {dvdd} 201u 0)
+vbyp byp_source 0 dc 0 pwl(0 {dvdd} 150u {dvdd} 151u 0)
 rbyp byp_source byp 1k
 
 xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
 crdy rdy 0 5f
 vnominal nominal 0 {1.8+0.7*range}
-iload vout 0 dc {iload} pwl(0 0 150u 0 160u {iload})
+iload vout 0 dc {iload} pwl(0 0 100u 0 110u {iload})
 cout vout esr 1u
 resr esr 0 10m
 
@@ -39,7 +39,7 @@ else
   * power-up with the bypass closed, then the analysis from the nodesets that it wrote, because
   * a cold operating point can land in a half-started bias or an uncharged filter
   set settled
-  tran 0.5u 700u uic
+  tran 0.5u 350u uic
   wrnodev settle.ic
   shell sh $ROOT/benches/nodesets.sh settle.ic settled.sp
   source settled.sp

@@ -15,7 +15,7 @@ ven en_source 0 pwl(0 0 25u 0 26u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
-vbyp byp_source 0 pwl(0 {dvdd} 200u {dvdd} 201u 0)
+vbyp byp_source 0 pwl(0 {dvdd} 150u {dvdd} 151u 0)
 rbyp byp_source byp 1k
 
 xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
@@ -24,8 +24,8 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
-tran 0.5u 700u uic
-meas tran iq_avg avg i(vin) from=650u to=700u
+tran 0.5u 350u uic
+meas tran iq_avg avg i(vin) from=300u to=350u
 let iq_ua = -iq_avg*1e6
 print iq_ua
 .endc

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed twice before the circuit was drawn, by reviewers who saw only the requirements
-and the plan and who worked each case by hand. Every case below held for the plan as it then stood.
+and the plan and who worked each case on paper, by reading. Every case below held for the plan as it then stood.
 The first ten changed the plan before any design work. The last three were found on a second reading
 and were taken up with the first circuit. A case is closed only by the run in its last column.
 
@@ -91,6 +91,108 @@ and were taken up with the first circuit. A case is closed only by the run in it
      - Both rows stay open until the extracted ota and rfilt are simulated in a configuration of
        kind analog.
      - listed in signoff/pending until then.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read block by block and run at single corners by one reviewer, beside a study of
+the operating-point failures. Each finding was reproduced by a run before it was entered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - No operating point at the slow corners. From zero, gmin stepping landed in a half-started bias
+       core, because the start-up pull-up (gate on ncas) carried 36 nA at ss_cold against 230 nA at
+       tt. The fallback transient could not charge Cf through the pseudo-resistor, so noise read
+       2150 uVrms and load regulation -99% at ss_cold.
+     - blocking
+     - The pull-up has its gate on GND, so it releases at 14 to 48% of the unit current at every
+       corner. The Mr and Mb gate is fed 0.4 uA more while BYP is closed. The decks that measure at an
+       operating point reach it from a power-up transient and the nodesets that it writes, and fail
+       their figure when REFF is more than 0.1 mV from VREF.
+     - every row at every corner with no note of the transient fallback; error with 30 samples at
+       five corners.
+   * - C2
+     - loop.sp read the wrapped phase, so a three-pole loop with a margin of -72.8 degrees read 287
+       degrees, and a loop with swapped inputs passed.
+     - masks a row
+     - The unwrapped phase (cph), and no figure unless the phase at 0.1 Hz is within 5 degrees of 0
+       (1 mHz for the limit loop). The output pole sits near 3 Hz at 0.1 mA, so 10 Hz is too high.
+     - make measure: loop_minus_72deg reads -72.4 degrees, loop_positive gives no figure.
+   * - C3
+     - The filter bench fed rfilt from an ideal current and loaded REFF with a smaller PMOS than the
+       OTA's input device, and no mismatch was run.
+     - degrades
+     - The bench feeds rfilt from ip/bias.spice and loads REFF with the OTA itself.
+     - filter at every corner; the row filter_r_mismatch over 30 samples.
+   * - C4
+     - A 0.1 ohm short applied in 1 us at 20 mA drove the pass current to 218 mA (tt) and 297 mA
+       (ff_hot) before the integrator acted.
+     - degrades
+     - Not built yet. The first plan failed review (D1 to D3), and eight attempts at a fast path
+       into the integrator node or X did not lower the peak below 208 mA at tt (failures.rst). The
+       item stands open in signoff/pending as fast_clamp.
+     - short at every corner (short_peak_ma, short_recover_us), a stretch row of the project's own.
+   * - C5
+     - The stretch rows ran at 10 mohm only; RDY's threshold spread and the source of the filter
+       figures were not stated; bias kept a node (vinlow) that drove nothing.
+     - cosmetic
+     - Row undershoot_esr at 0.3 ohm; the README states the spread and the sources; vinlow removed.
+     - step at every corner with esr=0.3.
+
+Review of the start-up, gate boost and clamp change
+---------------------------------------------------
+
+The change to the bias start-up, the boost of the pseudo-resistor gate and a first plan for a fast
+clamp in ilim were given, with the specification and the plan, to one reviewer who had no part in
+them. The reviewer ran each case in ngspice at the five corners, with ideal bias currents and an ideal
+divider, and built the clamp from its description. The start-up was found sound at every corner, on an
+enable step and on a 100 us supply ramp (release at 14 to 48% of the unit current, the core current
+unchanged, RDY from 2.21 to 2.72 V as before, at most 0.49 uA more quiescent current).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The clamp planned into GATE cannot cut the follower off, because GATE is the follower's
+       source. 30 uA into GATE lifted it 93 mV at tt, the loop gain was 0.35 to 0.75, and the short
+       still peaked at 176 mA (tt) to 283 mA (ff_cold).
+     - blocking
+     - The plan was dropped. A fast path must act on a high-impedance node (X or the integrator),
+       and none has been found that is both fast enough and stable (failures.rst).
+     - short at every corner.
+   * - D2
+     - Taking sense current from the integrator slowed it, and the time above 60 mA grew from 9.6 to
+       12.2 us at tt.
+     - degrades
+     - Any fast path adds to the integrator's slew and never takes its drive.
+     - short (short_recover_us) with and without the fast path.
+   * - D3
+     - The integrator alone takes 4 to 30 us to bring a short under 60 mA, not 2 to 3 us, and 25 to
+       30 us at the slow corners, where the short current is only 111 to 117 mA.
+     - degrades
+     - The short is budgeted from the integrator's slew.
+     - short at every corner.
+   * - D4
+     - While the Mr and Mb gate charges, the boost's return sink draws its 0.4 uA through the 10 kohm
+       reference source, so REFIN sits 3.3 to 4.3 mV low for the first 10 to 32 us after BYP closes.
+     - cosmetic
+     - None. It settles long before BYP opens at 160 clocks, and would matter only if the count were
+       cut below about 40.
+     - startup prints REFF - VREF when BYP opens.
 
 Review runs
 -----------

@@ -71,33 +71,71 @@ own bypass for the first 20 us, as the sequencer would, and reads 0.003% at ss_c
 
 Slow bias of the pseudo-resistor
 --------------------------------
-The gate of Mb is charged by 10 nA, so after enable it takes milliseconds at cold corners to reach its
-operating point. The bypass holds REFF at VREF for the first 160 us and Cf holds it after that, so the
-output is not affected, but the filter corner is not reached until the gate has settled.
+The gate of Mb is charged by 10 nA, so after enable it takes milliseconds at cold corners to reach
+its operating point. The bypass holds REFF at VREF for the first 160 us and Cf holds it after that,
+so the output is not affected, but the filter corner is not reached until the gate has settled. The
+gate is now fed 0.4 uA more while the bypass is closed (see "Pseudo-resistor gate after the
+bypass"), and a design review run found it settled within 10 to 32 us of the bypass closing at every
+corner.
 
 Operating point at the slow corners
 -----------------------------------
 With the bias block in place, the operating point of the whole regulator failed to converge in some
-load and range cases at ss_cold and ss_hot, although every block converges alone and the regulator
-converged everywhere with ideal bias currents. Replacing any single block by an ideal one also made
-the failing case converge, so no one block is at fault. ngspice then falls back to a transient
-operating point of 10 us, which cannot charge Cf through the pseudo-resistor (a 15 ms time constant)
-or the output capacitor, so the decks read the regulator as off (the load regulation deck read -99%).
+load and range cases at ss_cold and ss_hot. ngspice then fell back to a transient operating point of
+10 us, which cannot charge Cf through the pseudo-resistor (a 15 ms time constant) or the output
+capacitor, so the decks read the regulator as off (the load regulation deck read -99%). Nodesets,
+tolerances, KLU, rshunt, gmin and source stepping and optran were tried on the first circuit, one at a
+time, and each mended some cases and broke others.
 
-These were tried on the failing cases, one at a time:
+Two causes were found. The start-up pull-up of the bias block had its gate on ncas and carried 36 nA at
+ss_cold, so it let go at 4% of the unit current and gmin stepping settled in a half-started core. Its
+gate is now on GND, and in a sweep of 50 operating points (five corners, both ranges, 0 to 20 mA,
+schematic) every ss_cold case then converged, but 5 ss_hot cases still fell back. Removing ilim made
+all 50 converge, but no single part of ilim did, and the failing cases moved with every change of
+options, so no circuit fix was found for those. The decks now reach their point by continuation inside
+the run: a power-up transient with BYP closed for 150 us and the load applied after 100 us writes its
+node voltages, the deck is loaded again with them as nodesets, and the analysis converges by Newton.
+The same sweep then converged in 50 of 50 cases with REFF within 35 uV of VREF.
 
-1. Nodesets on the filter, bias and loop nodes, with values from a converged run. No case converged.
-2. itl1, gmin, abstol, KLU, rshunt from 1e12 to 1e16 ohm, noopiter, gminsteps=0, srcsteps=0, and a
-   longer fallback transient (optran). Each mended some cases and broke others, and a failed
-   fallback prints an error that voids the run.
-3. Removing the 40 mV hysteresis of the bias block's supply detector, a bistable loop, took the load
-   regulation misses from 4 to 1 of 20 with reltol=1e-4.
-4. The default reltol (1e-3) in place of 1e-4 for every deck. All 60 loop runs and all noise runs then
-   converged. The decks that measure at an operating point now try again with reltol=1e-4 when REFF
-   is more than 10 mV from VREF after the first try. That mended the current limit at ss_cold and
-   ss_hot and the load regulation at ss_hot.
+Hold of the filter while not ready
+----------------------------------
+A switch from REFF to REFIN and another from the Mb gate to REFIN, closed while RDY was low, were tried
+to give both nodes a defined state at low supply. In the sweep of 50 operating points, 27 then fell back
+instead of 5, because the ready signal sits inside the loop that the solver must find. The switches were
+removed.
 
-What still fails is listed in signoff/pending with the case.
+Pseudo-resistor gate after the bypass
+-------------------------------------
+Nodesets taken at the end of a 300 us power-up left the Mb gate at 0.72 V against 1.83 V at ss_hot,
+because 10 nA charges its 17 pF in milliseconds, and Newton failed from there. The gate is now fed 0.4 uA
+more while BYP is closed, and a matched sink returns that current from REFIN. The gate then settles
+within the bypass window at every corner.
+
+Power-up transients
+-------------------
+The first continuation transients stopped with a time step too small. With all nodes at 0 V and VIN at
+its full value at the first time point, the failure was at node vref at tt; with the load current sink
+applied from the start, the output was dragged below ground before enable and the failure came at
+25 us at ss_cold. VIN now ramps over 20 us, EN rises at 25 us, and the load is applied at 100 us. The
+func and startup decks start the same way (uic with a VIN ramp), which also mended their operating
+point at ff_cold.
+
+Final value of the start-up deck under a power-up
+-------------------------------------------------
+Once the start-up deck began from all nodes at 0 V, its second copy, whose bypass closed for the first
+20 us only, had not charged its Cf before the bypass opened, because its bias was still starting. Its
+output read 0.34% low at ff_cold. The copy's bypass now stays closed for 100 us.
+
+Filter bench with the OTA disabled
+----------------------------------
+The first filter bench with the OTA as the load of REFF tied the OTA's enable low, so its input pair
+carried no current. The enable is now on the bias block's enable, at VIN.
+
+Filter bench nodesets
+---------------------
+With a 700 us power-up, the filter bench's operating point from the nodesets fell back at tt and ff_hot,
+because the Mb gate had not relaxed to its 10 nA point after the bypass opened at 300 us. The power-up
+now runs for 1.5 ms.
 
 Bypass leakage onto REFF
 ------------------------
@@ -117,3 +155,45 @@ Time step at the enable edge of the bias block
 Early versions of the bias block stopped at ss_hot with "timestep too small" inside the core at a
 sharp falling edge of EN, and the failure came and went with small unrelated changes. The final
 netlist passes its bench at every corner, but the edge remains a weak point of the transient decks.
+
+Fast path of the current limit
+------------------------------
+A 0.1 ohm short applied in 1 us at 20 mA on the 1.8 V range drives the pass current to 110 mA (ss_hot)
+to 378 mA (ff_cold) before the integrator of ilim brings it back under 60 mA, 4 to 26 us later (short,
+schematic). A first plan mirrored the excess sense current into GATE. The design review showed that
+GATE, the source of the OTA's follower, moves only 0.1 V for 30 uA, so the peak fell only to 176 mA at
+tt (D1). The review also tried the excess into X, where the current cycled between 70 and 150 mA, and
+into the integrator node, where it fell under 60 mA within 1.1 us and then to 0 mA. Six attempts on
+the integrator node followed, all at tt on the 1.8 V range:
+
+1. The excess over twice the threshold discharged vint through an NMOS diode, with a guard that
+   recharged vint below half the limit. The two chattered during the start-up inrush.
+2. 200 kohm between vint and its 7.5 pF, the excess sunk at vint through an NMOS diode: 216 mA,
+   4.2 us, no undershoot. The diode stops vint at 0.95 V, above the 0.81 V that a short needs.
+3. The same with 600 kohm, and with twice the gain and 300 kohm: 209 mA, both oscillating.
+4. The excess through an NMOS mirror that takes vint down to 0.2 V, 200 kohm: 209 mA, oscillating
+   between 40 and 205 mA for 3 us.
+5. The same with 600 kohm, or with 1 pF from vint to VIN: 210 and 214 mA, both oscillating down to
+   13 mA and 1 mA.
+6. The same with 100 kohm: 208 mA and 3.2 us, smooth at tt and ss_hot, but at ff_cold 345 mA, with an
+   oscillation that fell to 0.04 mA before settling at 43 mA.
+
+In every attempt the pass current was already 137 mA (tt) to 240 mA (ff_cold) 0.1 us into the short,
+because the main loop pulls GATE from 2.17 to 1.23 V as VOUT sags, before any limit path can act. ilim
+was left as it was, and the item stands open.
+
+Current limit at the corner crossings
+-------------------------------------
+make crossings read a limit onset of 29.3 mA with fast transistors, high passives, -40 C and 3.6 V,
+under the 30 mA bound, while ss at 125 C with low passives read 50.2 mA into a short. The threshold
+resistor was shortened from 462 to 430 um (240 to 223 kohm), which moved the two crossings to 31.8 and
+54.2 mA and the locked corners to 38.2 to 47.9 mA.
+
+Operating point of the limit bench into a short
+-----------------------------------------------
+With the new start-up, the limit bench's operating point into 0.1 ohm at ss_hot landed at 3.6 mA, a
+second solution with the output stage nearly off, while a transient into the same short settled at
+40.6 mA. The bench now reaches its point by the power-up continuation, sweeps the load from 200 ohm
+down to 0.05 ohm in one dc sweep so that each point continues from the last, and steps the load for
+the ripple run with a conductance ramp in place of an altered resistor, which had stopped with a time
+step too small at ss_hot.

@@ -34,7 +34,7 @@ xma2 vo rs vt GND sg13_hv_nmos w=10u l=1u
 xma3 va va VIN VIN sg13_hv_pmos w=2u l=2u
 xma4 vo va VIN VIN sg13_hv_pmos w=2u l=2u
 xmvi pth vo rs GND sg13_hv_nmos w=10u l=1u
-xrth rs GND GND rppd w=0.5u l=462u                       ; 240 kohm, 5 uA, about 40 mA with the sense error
+xrth rs GND GND rppd w=0.5u l=430u                       ; 223 kohm, 5.4 uA, centres the limit between 30 and 60 mA over the crossings
 xcc vo GND cap_cmim w=10u l=10u                          ; 150 fF, v-to-i loop
 xmpt pth pth VIN VIN sg13_hv_pmos w=20u l=2u
 xmpto vint pth VIN VIN sg13_hv_pmos w=2u l=2u            ; a tenth of the threshold into vint

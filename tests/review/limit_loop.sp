@@ -27,7 +27,7 @@ ven en_source 0 dc {dvdd} pwl(0 0 25u 0 26u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
-vbyp byp_source 0 dc 0 pwl(0 {dvdd} 200u {dvdd} 201u 0)
+vbyp byp_source 0 dc 0 pwl(0 {dvdd} 150u {dvdd} 151u 0)
 rbyp byp_source byp 1k
 
 * ilim is a current source into FB, so the loop is read as the current it returns per current injected
@@ -64,7 +64,7 @@ else
   * power-up with the bypass closed, then the analysis from the nodesets that it wrote, because
   * a cold operating point can land in a half-started bias or an uncharged filter
   set settled
-  tran 0.5u 700u uic
+  tran 0.5u 350u uic
   wrnodev settle.ic
   shell sh $ROOT/benches/nodesets.sh settle.ic settled.sp
   source settled.sp
