@@ -62,6 +62,7 @@ measure:
 	$(call require,tclsh)
 	$(call require,$(NGSPICE))
 	tclsh tests/measure.tcl
+	tclsh tests/model_fit_test.tcl
 
 # the design review's runs that no row holds, recorded in doc/review_runs.txt
 REVIEW := $(BUILD)/review
@@ -95,3 +96,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: kit rtl layout seq-sim measure
 	$(call require,$(SIGNOFF))
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# the sequencer through the stock OpenROAD flow, with its parser's known answers first
+.PHONY: flow
+flow:
+	$(call require,tclsh)
+	$(call require,openroad)
+	tclsh flow/test.tcl
+	tclsh flow/run.tcl

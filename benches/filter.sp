@@ -67,7 +67,7 @@ else
   * power-up, the bypass closed on an empty cf, then the analysis from the nodesets that it wrote
   set settled
   save v(refin) v(reff)
-  tran 0.5u 1.5m uic
+  tran 0.5u 1.5m 0 20u uic
   let gap = v(refin) - v(reff)
   meas tran t_near when gap=1m fall=last from=100u to=300u
   let t_charge_us = (t_near - 100u)*1e6

@@ -11,7 +11,7 @@ vin vin 0 pwl(0 0 20u {vdd})
 vdvdd dvdd 0 {dvdd}
 vref vref_source 0 1.2
 rref vref_source vref 10k
-ven en_source 0 pwl(0 0 25u 0 26u {dvdd})
+ven en_source 0 pwl(0 0 25u 0 30u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
@@ -24,7 +24,7 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
-tran 0.5u 350u uic
+tran 0.5u 350u 0 5u uic
 meas tran iq_avg avg i(vin) from=300u to=350u
 let iq_ua = -iq_avg*1e6
 print iq_ua

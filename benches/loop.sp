@@ -12,7 +12,7 @@ vin vin 0 dc {vdd} pwl(0 0 20u {vdd})
 vdvdd dvdd 0 {dvdd}
 vref vref_source 0 1.2
 rref vref_source vref 10k
-ven en_source 0 dc {dvdd} pwl(0 0 25u 0 26u {dvdd})
+ven en_source 0 dc {dvdd} pwl(0 0 25u 0 30u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
@@ -51,7 +51,7 @@ else
   * power-up with the bypass closed, then the analysis from the nodesets that it wrote, because
   * a cold operating point can land in a half-started bias or an uncharged filter
   set settled
-  tran 0.5u 350u uic
+  tran 0.5u 350u 0 5u uic
   wrnodev settle.ic
   shell sh $ROOT/benches/nodesets.sh settle.ic settled.sp
   source settled.sp

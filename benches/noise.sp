@@ -17,7 +17,7 @@ rnoise reference_noise 0 1meg temp=0
 eref vref_noisy vref_dc reference_noise 0 {noise_gain}
 vref vref_dc 0 1.2
 rref vref_noisy vref 10k
-ven en_source 0 dc {dvdd} pwl(0 0 25u 0 26u {dvdd})
+ven en_source 0 dc {dvdd} pwl(0 0 25u 0 30u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
@@ -39,12 +39,15 @@ if $?settled
     noise v(vout) vin dec 20 10 100k
     let vn_uvrms = onoise_total*1e6
     print vn_uvrms
+    * the density for the datasheet
+    setplot noise1
+    wrdata noise_curve.txt onoise_spectrum
   end
 else
   * power-up with the bypass closed, then the analysis from the nodesets that it wrote, because
   * a cold operating point can land in a half-started bias or an uncharged filter
   set settled
-  tran 0.5u 350u uic
+  tran 0.5u 350u 0 5u uic
   wrnodev settle.ic
   shell sh $ROOT/benches/nodesets.sh settle.ic settled.sp
   source settled.sp

@@ -12,7 +12,7 @@ vin vin 0 dc {vdd} ac 1 pwl(0 0 20u {vdd})
 vdvdd dvdd 0 {dvdd}
 vref vref_source 0 1.2
 rref vref_source vref 10k
-ven en_source 0 dc {dvdd} pwl(0 0 25u 0 26u {dvdd})
+ven en_source 0 dc {dvdd} pwl(0 0 25u 0 30u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
@@ -38,12 +38,15 @@ if $?settled
     let psrr_100k_db = -vout_100k_db
     meas ac gate_tracking find vm(xdut.gate) at=1k
     print psrr_1k_db psrr_100k_db
+    * the curve for the datasheet
+    let psrr_db = -vdb(vout)
+    wrdata psrr_curve.txt psrr_db
   end
 else
   * power-up with the bypass closed, then the analysis from the nodesets that it wrote, because
   * a cold operating point can land in a half-started bias or an uncharged filter
   set settled
-  tran 0.5u 350u uic
+  tran 0.5u 350u 0 5u uic
   wrnodev settle.ic
   shell sh $ROOT/benches/nodesets.sh settle.ic settled.sp
   source settled.sp

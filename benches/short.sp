@@ -13,7 +13,7 @@ vin vin 0 pwl(0 0 20u {vdd})
 vdvdd dvdd 0 {dvdd}
 vref vref_source 0 1.2
 rref vref_source vref 10k
-ven en_source 0 pwl(0 0 25u 0 26u {dvdd})
+ven en_source 0 pwl(0 0 25u 0 30u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k

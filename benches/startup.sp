@@ -64,5 +64,8 @@ print reff_open_mv reff_200us_mv
 meas tran vout_final find v(vout_final) at=210u
 let settle_err_pct = abs(vout_200us/vout_final - 1)*100
 print settle_err_pct
+* the waveform for the datasheet
+linearize v(vout)
+wrdata startup_curve.txt v(vout)
 .endc
 .end

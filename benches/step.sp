@@ -11,7 +11,7 @@ vin vin 0 pwl(0 0 20u {vdd})
 vdvdd dvdd 0 {dvdd}
 vref vref_source 0 1.2
 rref vref_source vref 10k
-ven en_source 0 pwl(0 0 25u 0 26u {dvdd})
+ven en_source 0 pwl(0 0 25u 0 30u {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
@@ -30,5 +30,8 @@ meas tran vout_before avg v(vout) from=265u to=270u
 meas tran vout_min min v(vout) from=270u to=350u
 let undershoot_mv = (vout_before - vout_min)*1000
 print undershoot_mv
+* the waveform for the datasheet
+linearize v(vout)
+wrdata step_curve.txt v(vout)
 .endc
 .end

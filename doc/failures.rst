@@ -113,12 +113,14 @@ within the bypass window at every corner.
 
 Power-up transients
 -------------------
-The first continuation transients stopped with a time step too small. With all nodes at 0 V and VIN at
-its full value at the first time point, the failure was at node vref at tt; with the load current sink
-applied from the start, the output was dragged below ground before enable and the failure came at
-25 us at ss_cold. VIN now ramps over 20 us, EN rises at 25 us, and the load is applied at 100 us. The
-func and startup decks start the same way (uic with a VIN ramp), which also mended their operating
-point at ff_cold.
+The first continuation transients stopped with a time step too small. With all nodes at 0 V and VIN
+at its full value at the first time point, the failure was at node vref at tt; with the load current
+sink applied from the start, the output was dragged below ground before enable and the failure came
+at 25 us at ss_cold. VIN now ramps over 20 us, EN rises from 25 to 30 us, and the load is applied at
+100 us. In a later full check, 18 of about 500 runs still stopped at the enable edge with a time
+step too small at node vref. The one retried ran through with a maximum step of 5 us, and also with
+the slower enable, and both changes are now in the decks. The func and startup decks start the same
+way (uic with a VIN ramp), which also mended their operating point at ff_cold.
 
 Final value of the start-up deck under a power-up
 -------------------------------------------------

@@ -1,0 +1,152 @@
+# Fitting and comparison for the model bench. Every proc raises an error on input that it can't use.
+
+# values printed by ngspice as "name = number", the last one of each name
+proc figures {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+proc figure {found name} {
+    if {![dict exists $found $name]} {
+        error "no value of $name was printed"
+    }
+    return [dict get $found $name]
+}
+
+# columns of an ngspice wrdata file: x y pairs, one row a line
+proc columns {text} {
+    set rows {}
+    foreach line [split [string trim $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 2} {
+            error "wrdata line with fewer than two columns: '$line'"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "wrdata line with a value that is no number: '$line'"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] < 2} {
+        error "wrdata gave fewer than two rows"
+    }
+    return $rows
+}
+
+# y at x by linear interpolation in a monotonic table of {x y} rows
+proc interpolate {rows x} {
+    for {set index 0} {$index < [llength $rows] - 1} {incr index} {
+        lassign [lindex $rows $index] x0 y0
+        lassign [lindex $rows [expr {$index + 1}]] x1 y1
+        if {($x - $x0) * ($x - $x1) <= 0 && $x0 != $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    error "$x lies outside the table"
+}
+
+# least squares line y = a + b x, returns {a b}
+proc fit_line {xs ys} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} {
+        error "a line needs two or more points, given [llength $xs] x and [llength $ys] y"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$n * $sxx - $sx * $sx}]
+    if {$denominator == 0} {
+        error "the points of a line have a single x"
+    }
+    set b [expr {($n * $sxy - $sx * $sy) / $denominator}]
+    set a [expr {($sy - $b * $sx) / $n}]
+    return [list $a $b]
+}
+
+# least squares y = c0 + c1 sqrt(x) + c2 x, by the normal equations, returns {c0 c1 c2}
+proc fit_root {xs ys} {
+    set n [llength $xs]
+    if {$n < 3 || $n != [llength $ys]} {
+        error "the root fit needs three or more points, given [llength $xs] x and [llength $ys] y"
+    }
+    set m [lrepeat 3 [lrepeat 3 0.0]]
+    set v [lrepeat 3 0.0]
+    foreach x $xs y $ys {
+        if {$x < 0} {
+            error "the root fit was given a negative x ($x)"
+        }
+        set basis [list 1.0 [expr {sqrt($x)}] $x]
+        for {set i 0} {$i < 3} {incr i} {
+            lset v $i [expr {[lindex $v $i] + [lindex $basis $i] * $y}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset m $i $j [expr {[lindex $m $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+        }
+    }
+    return [solve3 $m $v]
+}
+
+# Gaussian elimination with partial pivoting on a 3 by 3 system
+proc solve3 {m v} {
+    for {set column 0} {$column < 3} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
+            if {abs([lindex $m $row $column]) > abs([lindex $m $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $m $pivot $column]) < 1e-300} {
+            error "the root fit is singular"
+        }
+        set swap [lindex $m $column]; lset m $column [lindex $m $pivot]; lset m $pivot $swap
+        set swap [lindex $v $column]; lset v $column [lindex $v $pivot]; lset v $pivot $swap
+        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
+            set factor [expr {[lindex $m $row $column] / [lindex $m $column $column]}]
+            for {set k $column} {$k < 3} {incr k} {
+                lset m $row $k [expr {[lindex $m $row $k] - $factor * [lindex $m $column $k]}]
+            }
+            lset v $row [expr {[lindex $v $row] - $factor * [lindex $v $column]}]
+        }
+    }
+    set x [lrepeat 3 0.0]
+    for {set row 2} {$row >= 0} {incr row -1} {
+        set sum [lindex $v $row]
+        for {set k [expr {$row + 1}]} {$k < 3} {incr k} {
+            set sum [expr {$sum - [lindex $m $row $k] * [lindex $x $k]}]
+        }
+        lset x $row [expr {$sum / [lindex $m $row $row]}]
+    }
+    return $x
+}
+
+# the largest difference between two equal-length lists, with its index
+proc worst_difference {model transistor} {
+    if {[llength $model] == 0 || [llength $model] != [llength $transistor]} {
+        error "compared [llength $model] model values with [llength $transistor] transistor values"
+    }
+    set worst -1.0
+    set where -1
+    set index 0
+    foreach a $model b $transistor {
+        incr index
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            error "a compared value is no number: '$a' against '$b'"
+        }
+        if {abs($a - $b) > $worst} {
+            set worst [expr {abs($a - $b)}]
+            set where [expr {$index - 1}]
+        }
+    }
+    return [list $worst $where]
+}

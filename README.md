@@ -6,11 +6,13 @@ loads of 0 to 20 mA from -40 to 125 C, with a 1 uF external capacitor of 10 mohm
 
 The 1.2 V reference passes through a low-pass filter before the error amplifier. Its resistor is a
 subthreshold NMOS at zero drain-source voltage (Mr), biased by a diode-connected partner 90 times
-wider (Mb), so that R = UT*N/I(Mb), 198 to 263 Mohm. With 75 pF of cap_cmim the corner stays below
-12 Hz at every corner (filter bench, schematic, in the results below), and the reference's 300 nV/rtHz no longer reaches the output. A single
-stage PMOS-input current-mirror OTA, whose gain of 29.7 to 33.8 dB (ota_poles in make review, schematic) is set by a resistor against the constant-gm
-bias, drives a 2 mm PMOS pass device through a PMOS source follower. The output capacitor sets the
-dominant pole.
+wider (Mb), so that R = UT*N/I(Mb). With 75 pF of cap_cmim the corner stays below 20 Hz at every corner,
+and the reference's 300 nV/rtHz no longer reaches the output. While the bypass is closed at start-up,
+the Mr and Mb gate is fed 0.4 uA more, so that it settles within the bypass window. A single stage
+PMOS-input current-mirror OTA, whose gain is set by a resistor against the constant-gm bias, drives a
+2 mm PMOS pass device through a PMOS source follower. The output capacitor sets the dominant pole. The
+reference filter and the OTA are drawn, and every row below simulates their extracted netlists with
+the other blocks as schematics.
 
 ```
  VREF --+-- rfilt: bypass switch | Mr pseudo-resistor | Cf --REFF--> ota (inverting)        VIN
@@ -66,7 +68,7 @@ operating point with REFF unsettled. signoff/pending lists each open row with th
 | EN | DVDD logic | enable; must be low while DVDD rises or falls |
 | RANGE | DVDD logic | 0 selects 1.8 V, 1 selects 2.5 V |
 | BYP | DVDD logic | from the sequencer, closes the filter bypass |
-| RDY | DVDD logic | to the sequencer, high once the bias current is up and VIN is above about 2.6 V |
+| RDY | DVDD logic | to the sequencer, high once the bias current is up and VIN is above 2.2 to 2.7 V (over the corners) |
 
 The sequencer (rtl/eskora_seq.sv) sets BYP as soon as EN and RDY are high, without a clock, and clears
 it after 160 clocks of CLK (1 MHz) counted behind a two-flop synchroniser. EN or RDY low clears the
@@ -77,38 +79,62 @@ reference, so the noise figure needs the clock.
 
 | Block | File | Contents |
 |---|---|---|
-| bias | ip/bias.spice | beta multiplier with rppd and start-up, enable, RDY detector, sink outputs of 5, 1 and 2 uA |
+| bias | ip/bias.spice | beta multiplier with rppd, start-up whose pull-up has its gate on GND, enable, RDY detector, sink outputs of 5, 1 and 2 uA |
 | lvlshift | ip/lvlshift.spice | three DVDD-to-VIN latches for EN, RANGE and BYP, one VIN-to-DVDD shifter for RDY |
-| rfilt | ip/rfilt.spice | Mr, Mb, the sink that returns Mb's current, bypass switch, Cf |
-| ota | ip/ota.spice | input pair, mirrors with a cascoded VIN-side branch, wide-swing sink, 300 kohm gain-setting load, follower, disable |
+| rfilt | ip/rfilt.spice | Mr, Mb, the sink that returns Mb's current, gate boost while bypassed, bypass switch, Cf (drawn, layout/rfilt.py) |
+| ota | ip/ota.spice | input pair, mirrors with a cascoded VIN-side branch, wide-swing sink, 300 kohm gain-setting load, follower, disable (drawn, layout/ota.py) |
 | pass | ip/pass.spice | main PMOS (2000/0.45) and sense PMOS (2/0.45) |
 | ilim | ip/ilim.spice | sense drain held at VOUT, threshold from VREF over rppd, integrator, degenerated PMOS into FB |
 | fbdiv | ip/fbdiv.spice | 100 kohm rppd string with NMOS tap switches |
 
 ip/eskora_ldo.spice connects the blocks. Every block is a hand-written SPICE subcircuit of sg13_hv MOS,
-rppd and cap_cmim, with estimated wire loads.
+rppd and cap_cmim. The blocks not yet drawn carry estimated wire loads; the drawn ones do not, because
+their extracted netlists take their place.
+
+## Layout
+
+Each drawn block is placed by one short KLayout script with the kit's SG13_dev cells, which writes
+build/layout/CELL.gds during the build. No GDS is committed.
+
+| Block | Script | Matching | Area | Picture |
+|---|---|---|---|---|
+| ota | layout/ota.py | input pair as eight units in ABBAABBA, load mirror and its copies in two rows turned 180 degrees about the centre, dummies at the row ends | 5,538 um2 | doc/ota_layout.png |
+| rfilt | layout/rfilt.py | Mr as the centre unit of a 7 by 13 array of Mb units in one guard ring, 1:100 mirrors as interleaved unit rows, Cf as 20 units under one plate | 114,056 um2 | doc/rfilt_layout.png |
+
+signoff/ota.toml and signoff/rfilt.toml are the configurations of kind analog that run the kit's DRC
+and LVS on each block, extract it, and judge the block's locked row (phase margin with the extracted
+OTA, filter corner with the extracted filter). A planted slip, one input-pair unit wired across the
+common centroid (tests/faults/ota_crossed_pair.patch), must be caught by LVS. The areas are from the
+last `signoff run` of each configuration.
 
 ## Building and checking
 
 Two commands do all the set-up on a machine with the tools below:
 
 - `make` builds the sequencer and simulates every bench at the typical corner, printing its figures.
-- `make check` runs the CI check: the sequencer test, the known-answer tests of the benches'
-  measurements, and `signoff run signoff/eskora.toml`.
+- `make check` runs the CI check: it draws the layouts, runs the sequencer test and the known-answer
+  tests of the benches' measurements, then `signoff run` on every configuration in signoff/
+  (eskora, ota and rfilt), each run whole even when an earlier one fails.
 
-`make review` repeats the design review's runs that no row holds and records them in
-doc/review_runs.txt.
+Other targets record runs that no row holds: `make review` repeats the design review's runs into
+doc/review_runs.txt, `make crossings` runs the block benches at corner crossings beyond the locked
+corners into doc/crossings.txt, and `make plots` draws the layout pictures in doc/.
+
+The decks that measure at an operating point do not take ngspice's first answer. Each runs a
+power-up transient with the bypass closed, loads itself again with the node voltages at its end as
+nodesets (benches/nodesets.sh), and converges by Newton from there. The figure is left out when REFF
+ends more than 0.1 mV from VREF, because ngspice's transient fallback reads plausible numbers from an
+unsettled filter.
 
 The project needs these tools, all present on the machine image: ngspice 45 with XSPICE and d_cosim,
-Icarus Verilog 13, tclsh, GNU make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`,
-the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in
-signoff/pending, which CI prints first.
+Icarus Verilog 13, tclsh, GNU make, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the
+IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command. The last
+line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is on the list of open items in signoff/pending, which CI prints first.
 
 The specification asks for a script of the project's own that measures two layout rules (substrate
 ties within 20 um of every N+ area, LU.b, and the spacing beside wide lines). That request is declined:
 signoff's DRC runs the kit's full deck, which holds both rules, and the project writes no check that
 signoff makes.
 
-The whole check (`bash .ci/run` in a fresh clone with an empty HOME) took 7 min 25 s of wall
-time on 8 cores, 58 CPU-minutes, against an aim of 30 minutes.
+CHECK_TIME
