@@ -14,7 +14,7 @@ TYPICAL := func loadreg error dropout loop startup psrr noise iq step limit bias
 # stop with the name of a missing tool
 require = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) is not installed, it is needed for $@" >&2; exit 1; }
 
-.PHONY: all sim check kit rtl seq-sim measure review layout crossings plots
+.PHONY: all sim check kit rtl seq-sim measure review layout crossings plots curves
 
 all: sim
 
@@ -46,6 +46,10 @@ $(BUILD)/layout/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
 
+# the datasheet's curves in doc/, from bench runs at the typical corner, remade by hand
+curves: kit rtl layout
+	python3 doc/curves.py $(BUILD)/curves
+
 # the layout pictures in doc/, remade by hand after a layout change
 plots: $(LAYOUT:%=doc/%_layout.png)
 
@@ -63,6 +67,7 @@ measure:
 	$(call require,$(NGSPICE))
 	tclsh tests/measure.tcl
 	tclsh tests/model_fit_test.tcl
+	tclsh flow/test.tcl
 
 # the design review's runs that no row holds, recorded in doc/review_runs.txt
 REVIEW := $(BUILD)/review
