@@ -108,7 +108,7 @@ vout vout 0 $vout
 vsense sense 0 $vout
 xpass vin gate vout sense pass
 .control
-dc vgate [expr {$vdd - 0.3}] [expr {$vdd - 2.0}] -2m
+dc vgate $vdd [expr {$vdd - 2.0}] -2m
 let ipass = i(vout)
 let vsg = $vdd - v(gate)
 wrdata pass.txt ipass vsg

@@ -1,0 +1,185 @@
+Eskora low-noise linear regulator
+=================================
+
+Eskora is a linear regulator hard macro for IHP SG13G2 that supplies 1.8 V or 2.5 V, chosen by the
+RANGE pin, from a 2.9 to 3.6 V input, for loads of 0 to 20 mA from -40 to 125 C. It needs a 1 uF
+external output capacitor with 10 mohm to 0.3 ohm ESR. The 1.2 V reference is filtered by a
+subthreshold NMOS pseudo-resistor and 75 pF before it reaches the error amplifier, so the reference's
+noise is removed above about 10 Hz. A start-up sequencer closes the filter's bypass for 160 clocks after
+enable, so the filter capacitor is charged at once and the output is in regulation within
+200 us.
+
+Every figure in this datasheet names its source:
+
+- schematic: ngspice on the blocks' hand-written netlists, with the drawn reference filter (rfilt) and
+  error amplifier (ota) replaced by their extracted netlists, as in every row of signoff/eskora.toml;
+- extracted: the configurations signoff/ota.toml and signoff/rfilt.toml, which judge one block's row
+  on its extracted netlist after DRC and LVS;
+- model: the real-number SystemVerilog model, rtl/eskora_ldo_model.sv.
+
+The run that made each figure is named beside it. "check" is the last `make check` (`signoff run` on
+each configuration, five locked corners), "curves" is `make curves` at the typical corner, and
+"crossings" is `make crossings`.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Domain
+     - Function
+   * - VIN
+     - 2.9 to 3.6 V
+     - input supply of every analog block
+   * - GND
+     - 0 V
+     - ground
+   * - VOUT
+     - 1.8 or 2.5 V
+     - regulated output, 0 to 20 mA, 1 uF external
+   * - VSENSE
+     - VOUT
+     - top of the feedback divider, tied to VOUT at the load
+   * - VREF
+     - 1.2 V
+     - reference input, from a source of up to 10 kohm
+   * - DVDD
+     - 1.08 to 1.32 V
+     - supply of the level-shifter inputs and of the sequencer
+   * - EN
+     - DVDD logic
+     - enable, asynchronous; must be low while DVDD rises or falls
+   * - RANGE
+     - DVDD logic
+     - 0 selects 1.8 V, 1 selects 2.5 V
+   * - CLK
+     - DVDD logic
+     - 1 MHz clock of the sequencer
+   * - RDY
+     - DVDD logic
+     - high once the bias current is up and VIN is above 2.2 to 2.7 V (over the corners)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - input VIN
+     - 2.9 to 3.6 V
+   * - logic supply DVDD
+     - 1.08 to 1.32 V
+   * - junction temperature
+     - -40 to 125 C
+   * - load current
+     - 0 to 20 mA
+   * - output capacitor
+     - 1 uF, ESR 10 mohm to 0.3 ohm
+   * - clock
+     - 1 MHz, needed for the noise figure
+
+Electrical characteristics
+--------------------------
+
+Limits are the specification's, except where a row is marked as the project's own. Worst corner is
+the one of the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) with the figure closest to
+its limit.
+
+TABLE
+
+Typical curves
+--------------
+
+All curves are from the schematic at the typical corner (3.3 V, 27 C) in the run "curves", drawn by
+doc/curves.py.
+
+.. figure:: psrr_frequency.png
+
+   PSRR against frequency at 20 mA on both ranges.
+
+.. figure:: psrr_supply.png
+
+   PSRR at 1 kHz and 20 mA against VIN. On the 2.5 V range at 2.9 V the pass device is within 0.4 V
+   of dropout, and the rejection falls to 42 dB. The specification's row holds on the 1.8 V range.
+
+.. figure:: noise_density.png
+
+   Output noise density at 10 mA, estimated from .noise.
+
+.. figure:: load_step.png
+
+   Output after a load step from 1 to 20 mA in 1 us.
+
+.. figure:: line_step.png
+
+   Output when VIN steps from 2.9 to 3.6 V in 1 us at 20 mA on the 1.8 V range, and back 50 us later.
+
+.. figure:: startup.png
+
+   Start-up at 1 mA with the filter capacitor empty, enable at 10 us.
+
+.. figure:: current_limit.png
+
+   Output voltage against output current as the load resistance falls from 200 ohm to 0.05 ohm. One
+   point of the 2.5 V sweep, at 27.55 ohm, converged to a second solution at 28 mV and 1 mA; the
+   points on either side lie on the limit curve.
+
+Modes
+-----
+
+Enable
+   While EN is low, the bias is off, GATE is pulled to VIN and the pass device is off. The quiescent
+   current is then leakage. When EN and RDY are both high, BYP closes at once, without a clock, and
+   the filter capacitor charges from VREF in 3 to 5 us (filter bench, t_charge_us). The output rises
+   at the current limit and is within 1% of its final value 200 us after enable. BYP opens 160 clocks
+   later, with the output in regulation, and the filter holds REFF from then on.
+
+RANGE changed while enabled
+   A rising output follows at the current limit. A falling output is discharged by the load and the
+   100 kohm divider alone, so at no load it takes about 27 ms to fall from 2.5 V to 1.8 V.
+
+DVDD absent
+   The level shifters wake with their outputs low while DVDD is absent, so the regulator stays off.
+   EN must fall before DVDD does, because a latch holds its output high if DVDD falls while it is high.
+
+Stopped clock
+   Without a clock, BYP stays closed and the regulator works from the unfiltered reference. The output
+   is regulated, but the noise figure needs the clock. A clock that stops inside the count leaves BYP
+   closed too.
+
+Dropout and its recovery
+   Below VOUT plus the dropout, the pass device is fully on and the output follows VIN. When VIN comes
+   back, the output returns to regulation.
+
+Overload and short
+   The current limit engages between 30 and 60 mA and holds the output current through the error
+   amplifier, so the limit loop shares the output pole. A 0.1 ohm short applied in 1 us from 20 mA
+   passes a peak of SHORT_PEAK for a few microseconds before the limit integrator takes over, and the
+   output recovers when the short is removed.
+
+Real-number model
+-----------------
+
+rtl/eskora_ldo_model.sv models the filtered reference, the divider ratio of each range, the gain and
+output level of the error amplifier and follower, the pass device's source-gate voltage against
+current, dropout, the current limit, enable and bypass, and the quiescent current. The model bench
+fits its parameters from simulations of the divider, the ilim level shift, the pass device and the
+OTA with its bias block at each corner, runs the model in Icarus, and compares its output with the
+whole regulator on transistors at 0, 5, 10, 15 and 20 mA on both ranges. The worst difference is the
+row model_agreement above. The sequencer's self-checking bench runs eskora_seq around this model.
+
+Layout
+------
+
+.. figure:: ota_layout.png
+
+   The error amplifier and follower (layout/ota.py), 5,538 um2.
+
+.. figure:: rfilt_layout.png
+
+   The reference filter (layout/rfilt.py), 114,056 um2, with Cf as 20 cap_cmim units above the
+   mirrors and the pseudo-resistor array.
