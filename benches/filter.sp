@@ -67,6 +67,7 @@ else
   * power-up, the bypass closed on an empty cf, then the analysis from the nodesets that it wrote
   set settled
   save v(refin) v(reff)
+  option reltol=1e-4
   tran 0.5u 1.5m 0 20u uic
   let gap = v(refin) - v(reff)
   meas tran t_near when gap=1m fall=last from=100u to=300u

@@ -24,6 +24,7 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
+option reltol=1e-4
 tran 0.5u 350u 0 5u uic
 meas tran iq_avg avg i(vin) from=300u to=350u
 let iq_ua = -iq_avg*1e6

@@ -26,6 +26,7 @@ resr esr 0 10m
 
 .control
 save v(vout) v(vin)
+option reltol=1e-4
 tran 0.1u 370u uic
 meas tran vout_low avg v(vout) from=265u to=270u
 meas tran vout_high avg v(vout) from=315u to=320u

@@ -35,6 +35,7 @@ vpass vout out 0
 
 .control
 save i(vpass)
+option reltol=1e-4
 tran 0.1u 360u uic
 meas tran i_peak max i(vpass) from=$&t_short to=360u
 meas tran t_back when i(vpass)=60m fall=last from=$&t_short

@@ -25,6 +25,7 @@ cout vout esr 1u
 resr esr 0 {esr}
 
 .control
+option reltol=1e-4
 tran 0.1u 350u uic
 meas tran vout_before avg v(vout) from=265u to=270u
 meas tran vout_min min v(vout) from=270u to=350u

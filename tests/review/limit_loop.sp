@@ -64,6 +64,7 @@ else
   * power-up with the bypass closed, then the analysis from the nodesets that it wrote, because
   * a cold operating point can land in a half-started bias or an uncharged filter
   set settled
+  option reltol=1e-4
   tran 0.5u 350u 0 5u uic
   wrnodev settle.ic
   shell sh $ROOT/benches/nodesets.sh settle.ic settled.sp
