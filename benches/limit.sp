@@ -61,13 +61,10 @@ if $?settled
     print ripple_pct
   end
 else
-  * power-up with the bypass closed, then the analysis from the nodesets that it wrote, because
-  * a cold operating point can land in a half-started bias or an uncharged filter
+  * power-up with the bypass closed, in a process of its own, then the analysis from the nodesets
+  * that it wrote, because a cold operating point can land in a half-started bias or an uncharged filter
   set settled
-  option reltol=1e-4
-  tran 0.5u 350u 0 5u uic
-  wrnodev settle.ic
-  shell sh $ROOT/benches/nodesets.sh settle.ic settled.sp
+  shell sh $ROOT/benches/settle.sh 350u 5u 1u
   source settled.sp
 end
 .endc

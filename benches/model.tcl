@@ -215,10 +215,7 @@ if \$?settled
   end
 else
   set settled
-  option reltol=1e-4
-  tran 0.5u 350u 0 5u uic
-  wrnodev settle.ic
-  shell sh $root/benches/nodesets.sh settle.ic settled.sp
+  shell sh $root/benches/settle.sh 350u 5u 1u
   source settled.sp
 end
 .endc"

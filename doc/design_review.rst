@@ -198,7 +198,8 @@ Review runs
 -----------
 
 ``make review`` repeats the runs that no row holds and writes them to review_runs.txt, all on the
-schematic. In the last recorded run:
+schematic. The last recorded run was made on the first circuit, before the start-up, the gate boost,
+the drawn blocks and the power-up continuation of the decks, and has not been repeated since. In it:
 
 - R2: v(GATE)/v(VIN) at 1 kHz was 1.006 to 1.015 over the five corners, and the 1 kHz PSRR 58.1 to
   67.5 dB.
