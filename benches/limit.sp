@@ -6,6 +6,7 @@ Eskora current limit, load swept down to a short, and ripple into 10 ohm
 
 .param vdd=3.3 dvdd=1.2 range=0
 .option abstol=1e-14
+.csparam vin_level={vdd} en_level={dvdd}
 
 * the pwl shapes are a power-up for the settling transient; op, dc and the ripple run use the dc values
 vin vin 0 dc {vdd} pwl(0 0 20u {vdd})
@@ -52,7 +53,17 @@ if $?settled
     let ilim_ma = i_short*1000
     print ilim_ma
 
-    * ripple in limit, after the step to 10 ohm
+    * ripple in limit, after the step to 10 ohm, from the operating point: the power-up shapes of
+    * the sources are replaced by their dc values first
+    let shape = vector(4)
+    let shape[1] = vin_level
+    let shape[3] = vin_level
+    alter @vin[pwl] = shape
+    let shape[1] = en_level
+    let shape[3] = en_level
+    alter @ven[pwl] = shape
+    let shape = vector(4)*0
+    alter @vbyp[pwl] = shape
     alter vstep dc=1
     tran 20n 200u
     meas tran i_mean avg i(vload) from=150u to=200u

@@ -210,7 +210,8 @@ if \$?settled
   if abs(v(xdut.reff) - v(vref)) gt 1e-4
     echo \"settle: REFF is more than 0.1 mV from VREF, so the operating point is not the true one\"
   else
-    dc iload 0 20m 5m
+    * small steps, because a 5 mA step let the continuation jump to a second solution at ff_hot
+    dc iload 0 20m 0.25m
     wrdata regulator.txt v(vout)
   end
 else
@@ -226,11 +227,11 @@ end
     set file [open $path]
     set rows [columns [read $file]]
     close $file
-    if {[llength $rows] != [llength $loads]} {
-        fail "the transistor sweep of range $range gave [llength $rows] points, not [llength $loads]"
+    if {[llength $rows] != 81} {
+        fail "the transistor sweep of range $range gave [llength $rows] points, not 81"
     }
-    foreach row $rows {
-        lappend transistor [lindex $row 1]
+    foreach load $loads {
+        lappend transistor [interpolate $rows $load]
     }
 }
 

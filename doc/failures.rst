@@ -120,10 +120,13 @@ at 25 us at ss_cold. VIN now ramps over 20 us, EN rises from 25 to 30 us, and th
 100 us. In a later full check, 18 of about 500 runs still stopped at the enable edge with a time
 step too small at node vref. The one retried ran through with a maximum step of 5 us, and also with
 the slower enable, and both changes are now in the decks. A further full check still stopped 4 of
-300 mismatch samples of the error bench the same way at 27.5 us. A retry inside the run can't mend
-that, because the failed transient's message voids the run. All four ran through with reltol=1e-4 in
-the power-up transient, which every power-up now uses. The func and startup decks start the same way
-(uic with a VIN ramp), which also mended their operating point at ff_cold.
+300 mismatch samples of the error bench the same way at 27.5 us. All four ran through with
+reltol=1e-4, but the next full check stopped one more sample at 150 us, as the bypass opened. The
+power-up now runs in an ngspice process of its own (benches/settle.sh), which tries reltol=1e-4 with
+a 5 us step, then a 1 us step, then reltol=1e-5, and keeps each try's log. That sample passed on its
+second try. The analysis itself still runs once, from the nodesets of the first try that ran
+through. The func and startup decks start the same way (uic with a VIN ramp), which also mended
+their operating point at ff_cold.
 
 Final value of the start-up deck under a power-up
 -------------------------------------------------

@@ -121,8 +121,10 @@ doc/review_runs.txt, `make crossings` runs the block benches at corner crossings
 corners into doc/crossings.txt, and `make plots` draws the layout pictures in doc/.
 
 The decks that measure at an operating point do not take ngspice's first answer. Each runs a
-power-up transient with the bypass closed, loads itself again with the node voltages at its end as
-nodesets (benches/nodesets.sh), and converges by Newton from there. The figure is left out when REFF
+power-up transient with the bypass closed in an ngspice process of its own (benches/settle.sh, which
+tries tighter steps when one stops), loads itself again with the node voltages at its end as
+nodesets, and converges by Newton from there. The filter bench does the same inside its own run
+(benches/nodesets.sh), because its power-up also times the charge of Cf. The figure is left out when REFF
 ends more than 0.1 mV from VREF, because ngspice's transient fallback reads plausible numbers from an
 unsettled filter.
 
