@@ -42,6 +42,9 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
+* at ss_hot a step that ngspice took back after an Icarus event stopped the run (time reversal);
+* with the tighter tolerance it ran through
+option reltol=1e-4
 tran 0.1u 300u uic
 meas tran vout_end avg v(vout) from=290u to=300u
 meas tran vout_nominal find v(nominal) at=300u

@@ -51,6 +51,9 @@ cout_final vout_final esr_final 1u
 resr_final esr_final 0 10m
 
 .control
+* at ss_hot a step that ngspice took back after an Icarus event stopped the run (time reversal);
+* with the tighter tolerance it ran through
+option reltol=1e-4
 tran 0.1u 215u uic
 meas tran vout_200us find v(vout) at=210u
 meas tran t_open when v(byp)=0.5 fall=1

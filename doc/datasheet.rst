@@ -89,7 +89,105 @@ Limits are the specification's, except where a row is marked as the project's ow
 the one of the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) with the figure closest to
 its limit.
 
-TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 14 26
+
+   * - Parameter and conditions
+     - Figure
+     - Worst corner
+     - Limit
+     - Source and run
+   * - Output error at 1 mA, whole circuit started by its sequencer
+     - -0.082%
+     - ss_cold
+     - within 2%
+     - schematic, check (ss_hot from a later func run)
+   * - Output error at 1 mA, mean and 3 sigma of 30 mismatch samples
+     - -0.58%
+     - ss_hot, 2.5 V
+     - within 2%
+     - schematic, check
+   * - Load regulation, output error at 0 and 20 mA (the project's own)
+     - -1.29%
+     - ss_hot, 20 mA
+     - within 2%
+     - schematic, check
+   * - Line regulation, VIN 2.9 to 3.6 V at 20 mA, 1.8 V range (no limit)
+     - 0.54 mV
+     - tt only
+     -
+     - schematic, line bench at tt
+   * - Dropout at 20 mA, 2.5 V range
+     - 186 mV
+     - ss_hot
+     - at most 350 mV
+     - schematic, check
+   * - Phase margin, 0.1 to 20 mA, 10 mohm and 0.3 ohm
+     - 84.3 deg
+     - ss_cold, 20 mA
+     - at least 45 deg
+     - extracted OTA, check (ota and eskora)
+   * - PSRR at 1 kHz, 20 mA, 1.8 V range
+     - 57.6 dB
+     - ss_hot
+     - at least 50 dB
+     - schematic, check
+   * - PSRR at 100 kHz, 20 mA, 1.8 V range (stretch)
+     - 56.7 dB
+     - ss_hot
+     - at least 30 dB
+     - schematic, check
+   * - Output noise, 10 Hz to 100 kHz, 10 mA, 2.5 V range, estimated from .noise
+     - 55.0 uVrms
+     - ss_hot
+     - at most 90 uVrms
+     - schematic, check
+   * - Quiescent current at no load
+     - 115.7 uA
+     - tt, 2.5 V
+     - at most 120 uA
+     - schematic, check
+   * - Start-up, distance from final 200 us after enable
+     - 0.0001%
+     - ff_cold
+     - at most 1%
+     - schematic, check
+   * - Undershoot, 1 to 20 mA in 1 us, 10 mohm and 0.3 ohm (stretch)
+     - 30.9 mV
+     - ss_hot, 2.5 V
+     - at most 40 mV
+     - schematic, check
+   * - Current limit, onset, into 10 ohm and into a short
+     - 38.2 to 47.9 mA
+     - ss_cold, ff_hot
+     - 30 to 60 mA
+     - schematic, check; 31.8 to 54.2 mA at the crossings
+   * - Peak pass current, 0.1 ohm short in 1 us at 20 mA (the project's own, stretch)
+     - 378 mA
+     - ff_cold
+     - at most 120 mA (missed)
+     - schematic, check
+   * - Filter resistance, and over 30 mismatch samples
+     - 270 Mohm, 246 Mohm
+     - ss_hot, tt
+     - at most 300 Mohm
+     - schematic, check
+   * - Filter corner
+     - 13.4 Hz
+     - ff_cold
+     - at most 20 Hz
+     - extracted rfilt, check (rfilt)
+   * - Bias start-up after enable and on a 100 us VIN ramp
+     - 2.5 us
+     - ss_hot
+     - at most 20 us
+     - schematic, check
+   * - Model against transistors, 0 to 20 mA, both ranges
+     - 1.5 mV
+     - ss_hot
+     - at most 5 mV
+     - model, model bench run at each corner after the check
 
 Typical curves
 --------------
@@ -140,10 +238,12 @@ Enable
 
 RANGE changed while enabled
    A rising output follows at the current limit. A falling output is discharged by the load and the
-   100 kohm divider alone, so at no load it takes about 27 ms to fall from 2.5 V to 1.8 V.
+   100 kohm divider alone, so at no load it takes about 27 ms to fall from 2.5 V to 1.8 V (design review
+   of the first circuit, schematic).
 
 DVDD absent
-   The level shifters wake with their outputs low while DVDD is absent, so the regulator stays off.
+   The level shifters wake with their outputs low while DVDD is absent, so the regulator stays off
+   (160 runs over the corners, ramp times and seeds, recorded in doc/failures.rst).
    EN must fall before DVDD does, because a latch holds its output high if DVDD falls while it is high.
 
 Stopped clock
@@ -152,14 +252,15 @@ Stopped clock
    closed too.
 
 Dropout and its recovery
-   Below VOUT plus the dropout, the pass device is fully on and the output follows VIN. When VIN comes
-   back, the output returns to regulation.
+   Below VOUT plus the dropout, the pass device is fully on and the output follows VIN. No bench of
+   the project's own shows the recovery when VIN comes back yet.
 
 Overload and short
    The current limit engages between 30 and 60 mA and holds the output current through the error
    amplifier, so the limit loop shares the output pole. A 0.1 ohm short applied in 1 us from 20 mA
-   passes a peak of SHORT_PEAK for a few microseconds before the limit integrator takes over, and the
-   output recovers when the short is removed.
+   passes a peak of 110 mA (ss_hot) to 378 mA (ff_cold) for 4 to 26 us (short bench, schematic, check) before the limit integrator takes over, and the
+   output recovered to regulation when a 40 us short was removed at tt, ss_hot and ff_cold (a single
+   run of a variant of the short bench, schematic).
 
 Real-number model
 -----------------
