@@ -53,6 +53,14 @@ proc simulate {name body} {
     return $log
 }
 
+# the bias block, enabled from VIN, for the blocks that need its currents
+set enabled_bias "vin vin 0 $vdd
+ven en_source 0 $vdd
+ren en_source en_h 1k
+venb enb_source 0 0
+renb enb_source enb_h 1k
+xbias vin 0 en_h enb_h rdy_h iota ifilt ilimb bias"
+
 # divider: tap ratio and resistance on each range
 set log [simulate divider "
 vout vout 0 1.8
@@ -78,12 +86,7 @@ set r_divider [figure $found r_divider]
 
 # the current that ilim's sense level shift takes from VOUT, with its bias from the bias block
 set log [simulate sense "
-vin vin 0 $vdd
-ven en_source 0 $vdd
-ren en_source en_h 1k
-venb enb_source 0 0
-renb enb_source enb_h 1k
-xbias vin 0 en_h enb_h rdy_h iota ifilt ilimb bias
+$enabled_bias
 riota vin iota 100k
 rifilt vin ifilt 100k
 vout vout 0 1.8
@@ -143,12 +146,7 @@ lassign [fit_root $currents $vsgs] vsg_0 vsg_sqrt vsg_linear
 
 # OTA and follower with its bias block, loaded by the pass device, FB swept about REFF
 set log [simulate ota "
-vin vin 0 $vdd
-ven en_source 0 $vdd
-ren en_source en_h 1k
-venb enb_source 0 0
-renb enb_source enb_h 1k
-xbias vin 0 en_h enb_h rdy_h iota ifilt ilimb bias
+$enabled_bias
 rifilt vin ifilt 100k
 rilim vin ilimb 100k
 vreff reff 0 1.2
