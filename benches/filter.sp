@@ -43,6 +43,8 @@ iinject 0 reff dc 0 ac 0
 .control
 if $?settled
   save v(refin) v(reff)
+  * Newton from the nodesets can need more than the default 100 iterations (ss_cold, mismatch sample 6)
+  option itl1=500
   op
   let reff_err_mv = (v(reff) - v(refin))*1e3
   let iref_na = (1.2 - v(refin))/10k*1e9

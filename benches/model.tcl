@@ -175,6 +175,68 @@ foreach row $rows {
 }
 lassign [fit_line $fbs $gates] gate_0 gain
 
+# reference filter fed by the bias block and loaded by the error amplifier: the step on REFF as the
+# bypass opens, read 100 us after, then from the operating point the offset of REFF, the resistance
+# at 1 mHz and the capacitance from the corner
+set log [simulate filter "
+.option abstol=1e-14
+vin vin 0 dc $vdd pwl(0 0 20u $vdd)
+vref ref 0 1.2 ac 1
+rref ref refin 10k
+ven en_source 0 $vdd
+ren en_source en_h 1k
+venb enb_source 0 0
+renb enb_source enb_h 1k
+xbias vin 0 en_h enb_h rdy_h iota ifilt ilimb bias
+crdy rdy_h 0 5f
+rilim vin ilimb 100k
+vbyp byp_source 0 dc 0 pwl(0 0 100u 0 100.001u $vdd 300u $vdd 300.001u 0)
+rbyp byp_source byp 1k
+vbypb bypb_source 0 dc $vdd pwl(0 $vdd 100u $vdd 100.001u 0 300u 0 300.001u $vdd)
+rbypb bypb_source bypb 1k
+xdut vin 0 refin reff byp bypb ifilt rfilt
+xota vin 0 reff refin gate en_h iota ota
+cgate gate vin 10p
+iinject 0 reff dc 0 ac 0
+.control
+if \$?settled
+  * Newton from the nodesets can need more than the default 100 iterations
+  option itl1=500
+  op
+  let v_offset = v(reff) - v(refin)
+  if abs(v_offset) gt 1e-4
+    echo \"settle: REFF is more than 0.1 mV from REFIN, so the operating point is not the true one\"
+  else
+    echo \"v_offset = \$&v_offset\"
+    ac dec 50 10m 1k
+    let response = db(v(reff)/v(refin))
+    meas ac fc_hz when response=-3
+    * each analysis starts a plot of its own, so the corner is carried in a variable
+    set corner = \$&fc_hz
+    alter vref acmag=0
+    alter iinject acmag=1
+    ac lin 1 1m 1m
+    let r_filter = real(v(reff) - v(refin))
+    let c_filter = 1/(2*pi*r_filter*\$corner)
+    print r_filter c_filter
+  end
+else
+  set settled
+  option reltol=1e-4
+  tran 0.5u 1.5m 0 20u uic
+  let gap = v(reff) - v(refin)
+  meas tran v_inject find gap at=400u
+  wrnodev settle.ic
+  shell sh $root/benches/nodesets.sh settle.ic settled.sp
+  source settled.sp
+end
+.endc"]
+set found [figures $log]
+set v_inject [figure $found v_inject]
+set v_offset [figure $found v_offset]
+set r_filter [figure $found r_filter]
+set c_filter [figure $found c_filter]
+
 # the whole regulator on transistors, each range from a power-up and one load sweep
 set top [open [file join $root ip eskora_ldo.spice]]
 set text [read $top]
@@ -236,7 +298,8 @@ end
 # the model with the fitted parameters
 set parameters [list VDD $vdd BETA_18 $beta_18 BETA_25 $beta_25 R_DIVIDER $r_divider \
     I_SENSE_SHIFT $i_shift GATE_0 $gate_0 GAIN $gain VSG_0 $vsg_0 VSG_SQRT $vsg_sqrt \
-    VSG_LINEAR $vsg_linear R_ON $r_on]
+    VSG_LINEAR $vsg_linear R_ON $r_on R_FILTER $r_filter C_FILTER $c_filter V_INJECT $v_inject \
+    V_OFFSET $v_offset]
 set options {}
 foreach {name value} $parameters {
     puts "fit $name $value"
@@ -244,10 +307,11 @@ foreach {name value} $parameters {
 }
 set compiled [file join $work model.vvp]
 if {[catch {exec iverilog -g2012 -o $compiled {*}$options [file join $root benches model_tb.sv] \
-        [file join $root rtl eskora_ldo_model.sv] 2>@1} log]} {
+        [file join $root rtl eskora_ldo_model.sv] [file join $root rtl eskora_seq.sv] 2>@1} log]} {
     fail "the model did not compile: $log"
 }
-if {[catch {exec vvp -n $compiled 2>@1} log]} {
+set prefix [file join $work record_range]
+if {[catch {exec vvp -n $compiled +record=$prefix 2>@1} log]} {
     fail "the model run failed: $log"
 }
 set model {}
@@ -262,3 +326,21 @@ foreach value $model reference $transistor {
     puts "point: model $value transistors $reference"
 }
 puts "err_mv = [expr {$worst * 1000.0}]"
+
+# the model's start-up records, too long for the transistors: the step that the bypass leaves on
+# VOUT as it opens, and the time from the opening until VOUT stays within 10 uV of its final value
+foreach {range name} {0 18 1 25} {
+    set path $prefix$range.txt
+    if {![file exists $path]} {
+        fail "the model wrote no start-up record for range $range"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    if {[catch {settling [columns $text] 10e-6} result]} {
+        fail "the start-up record of range $range: $result"
+    }
+    lassign $result step settle
+    puts "record_step_${name}_uv = [expr {$step * 1e6}]"
+    puts "record_settle_${name}_ms = [expr {$settle * 1e3}]"
+}

@@ -150,3 +150,67 @@ proc worst_difference {model transistor} {
     }
     return [list $worst $where]
 }
+
+# Settling in a start-up record of {time vout bypass} rows, from the first sample with the bypass
+# open after it was closed. The final value is the mean of the record's last tenth, all of which
+# must lie within band of it. Returns {step settle}: the largest distance from the final value once
+# the bypass is open, and the time from the opening to the last sample farther than band from it.
+proc settling {rows band} {
+    if {[llength $rows] < 20} {
+        error "a start-up record needs 20 or more samples, given [llength $rows]"
+    }
+    set opened -1
+    set closed 0
+    set previous {}
+    set index 0
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "a record row needs time, vout and bypass: '$row'"
+        }
+        lassign $row time vout bypass
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "a record value is no number: '$row'"
+            }
+        }
+        if {$previous ne "" && $time <= $previous} {
+            error "the record's time does not rise at '$row'"
+        }
+        set previous $time
+        if {$bypass == 1} {
+            set closed 1
+        } elseif {$closed && $opened < 0} {
+            set opened $index
+        }
+        incr index
+    }
+    if {$opened < 0} {
+        error "the record has no bypass that closes and then opens"
+    }
+    set count [llength $rows]
+    set tail [lrange $rows [expr {$count - $count / 10}] end]
+    set sum 0.0
+    foreach row $tail {
+        set sum [expr {$sum + [lindex $row 1]}]
+    }
+    set final [expr {$sum / [llength $tail]}]
+    foreach row $tail {
+        if {abs([lindex $row 1] - $final) > $band} {
+            error "the record ends before it settles within $band of $final"
+        }
+    }
+    set start [lindex $rows $opened 0]
+    set step 0.0
+    set last $start
+    foreach row [lrange $rows $opened end] {
+        lassign $row time vout
+        set distance [expr {abs($vout - $final)}]
+        if {$distance > $step} {
+            set step $distance
+        }
+        if {$distance > $band} {
+            set last $time
+        }
+    }
+    return [list $step [expr {$last - $start}]]
+}

@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-// Steps the model through the loads of the comparison on both ranges and prints VOUT at each.
+// Runs the model, with the sequencer on a 1 MHz clock, through a start-up at 1 mA on each range
+// and records VOUT until the filter has settled; then steps it through the loads of the comparison
+// and prints VOUT at each.
 module model_tb;
     parameter real VDD = 3.3;
     parameter real BETA_18 = 0.6667;
@@ -13,30 +15,67 @@ module model_tb;
     parameter real VSG_SQRT = 5.0;
     parameter real VSG_LINEAR = 0.0;
     parameter real R_ON = 8.0;
+    parameter real R_FILTER = 225.0e6;
+    parameter real C_FILTER = 75.0e-12;
+    parameter real V_INJECT = 0.0;
+    parameter real V_OFFSET = 0.0;
+    parameter real RECORD_MS = 150.0;     // about eight filter time constants at the slow corner
+    parameter real SAMPLE_US = 10.0;
 
-    real vin = VDD, vref = 1.2, iload = 0.0;
+    real vin = VDD, vref = 1.2, iload = 1.0e-3;
     real vout, iq;
-    logic enable = 1'b0, range_25 = 1'b0, bypass = 1'b1;
+    logic enable = 1'b0, range_25 = 1'b0, clk = 1'b0;
     logic ready;
+    wire [0:0] bypass;
+    string prefix;
+    int file;
+
+    eskora_seq sequencer (
+        .CTRL({clk, enable, ready}),
+        .BYP(bypass)
+    );
 
     eskora_ldo_model #(
         .BETA_18(BETA_18), .BETA_25(BETA_25), .R_DIVIDER(R_DIVIDER), .I_SENSE_SHIFT(I_SENSE_SHIFT),
         .GATE_0(GATE_0), .GAIN(GAIN), .VSG_0(VSG_0), .VSG_SQRT(VSG_SQRT), .VSG_LINEAR(VSG_LINEAR),
-        .R_ON(R_ON)
+        .R_ON(R_ON), .R_FILTER(R_FILTER), .C_FILTER(C_FILTER), .V_INJECT(V_INJECT),
+        .V_OFFSET(V_OFFSET)
     ) model (
-        .VIN(vin), .VREF(vref), .ILOAD(iload), .EN(enable), .RANGE(range_25), .BYP(bypass),
+        .VIN(vin), .VREF(vref), .ILOAD(iload), .EN(enable), .RANGE(range_25), .BYP(bypass[0]),
         .VOUT(vout), .IQ(iq), .RDY(ready)
     );
 
+    // posedges at 750 ns + k us, clear of the model's 100 ns steps
     initial begin
-        #1000 enable = 1'b1;
-        #10000 bypass = 1'b0;
+        #250;
+        forever #500 clk = ~clk;
+    end
+
+    initial begin
+        if (!$value$plusargs("record=%s", prefix)) begin
+            $display("model_tb: no +record=PREFIX given for the start-up records");
+            $fatal(1);
+        end
         for (int r = 0; r < 2; r++) begin
+            enable = 1'b0;
             range_25 = r[0];
+            #10000 enable = 1'b1;
+            file = $fopen($sformatf("%s%0d.txt", prefix, r), "w");
+            if (file == 0) begin
+                $display("model_tb: can't write %s%0d.txt", prefix, r);
+                $fatal(1);
+            end
+            // time after enable in s, VOUT, and BYP
+            for (int k = 0; k <= int'(RECORD_MS * 1.0e3 / SAMPLE_US); k++) begin
+                $fwrite(file, "%.6e %.9f %0d\n", k * SAMPLE_US * 1.0e-6, vout, bypass[0]);
+                #(SAMPLE_US * 1.0e3);
+            end
+            $fclose(file);
             for (int step = 0; step <= 4; step++) begin
                 iload = step * 5.0e-3;
                 #1000 $display("model range %0d load %0.3f vout = %.6f", r, iload, vout);
             end
+            iload = 1.0e-3;
         end
         $finish;
     end

@@ -77,9 +77,12 @@ def main():
     out = arguments[0] if arguments else "build/curves"
     typical = os.path.join(out, "typical")
     supplies = os.path.join(out, "supplies")
+    single = os.path.join(out, "single")
     if "--reuse" not in sys.argv:
         simulate(typical, ["psrr", "noise", "step", "startup", "limit", "line"], "range=0,1")
         simulate(supplies, ["psrr"], "range=0,1", "vdd=" + ",".join(str(v) for v in SUPPLIES))
+        # benches that run both ranges themselves, or only the 2.5 V range
+        simulate(single, ["model", "recovery"])
 
     figure("psrr_frequency.png", "frequency (Hz)", "PSRR (dB)", log_x=True)
     for value, label in RANGES.items():
@@ -139,6 +142,24 @@ def main():
         columns = table(run_file(typical, "limit", value, "limit_curve.txt"))
         plot.plot([i * 1e3 for i in columns[3]], columns[1], ".", markersize=2, label=label)
     save("current_limit.png")
+
+    figure("dropout_recovery.png", "time (us)", "voltage (V)")
+    time, vout, _, vin = table(os.path.join(single, "spec", "recovery", "tt_iload_0.02", "recovery_curve.txt"))[:4]
+    window = [(t * 1e6, v, w) for t, v, w in zip(time, vout, vin) if 260e-6 <= t <= 450e-6]
+    plot.plot([w[0] for w in window], [w[2] for w in window], label="VIN")
+    plot.plot([w[0] for w in window], [w[1] for w in window], label="VOUT, 2.5 V range, 20 mA")
+    save("dropout_recovery.png")
+
+    # the model's start-up records: time after enable, VOUT, BYP
+    figure("filter_settling.png", "time after enable (ms)", "VOUT less its final value (uV)")
+    for value, label in RANGES.items():
+        time, vout, bypass = table(os.path.join(single, "spec", "model", "tt", f"record_range{value}.txt"))
+        tail = vout[len(vout) - len(vout) // 10:]
+        final = sum(tail) / len(tail)
+        # from the bypass's opening on, where the filter alone holds REFF
+        opened = next(k for k in range(1, len(bypass)) if bypass[k] == 0 and bypass[k - 1] == 1)
+        plot.plot([t * 1e3 for t in time[opened:]], [(v - final) * 1e6 for v in vout[opened:]], label=label + ", 1 mA")
+    save("filter_settling.png")
 
 
 if __name__ == "__main__":

@@ -183,6 +183,27 @@ its limit.
      - ss_hot
      - at most 20 us
      - schematic, check
+   * - Overshoot when VIN returns from 2.4 V to its corner value in 1 us, from dropout, 2.5 V range,
+       0 and 20 mA (the project's own)
+     - 0.003%
+     - ff_hot, 0 mA
+     - at most 1%
+     - schematic, recovery bench at each corner
+   * - Recovery after that return, until VOUT stays within 0.1% of its final value (no limit)
+     - 2.1 to 72 us
+     - ff_hot, 0 mA
+     -
+     - schematic, recovery bench at each corner and at 0, 1 and 20 mA
+   * - Step on VOUT as the bypass opens after start-up, 1 mA (no limit)
+     - 115 to 446 uV
+     - ff_cold, 2.5 V
+     -
+     - model, model bench at each corner
+   * - Settling after the bypass opens, until VOUT stays within 10 uV of its final value (no limit)
+     - 41 to 62 ms
+     - ss_hot, 2.5 V
+     -
+     - model, model bench at each corner
    * - Model against transistors, 0 to 20 mA, both ranges
      - 1.5 mV
      - ss_hot
@@ -192,8 +213,8 @@ its limit.
 Typical curves
 --------------
 
-All curves are from the schematic at the typical corner (3.3 V, 27 C) in the run "curves", drawn by
-doc/curves.py.
+All curves are from the typical corner (3.3 V, 27 C) in the run "curves", drawn by doc/curves.py.
+They come from the schematic, except the filter's settling, which comes from the model.
 
 .. figure:: psrr_frequency.png
 
@@ -220,11 +241,21 @@ doc/curves.py.
 
    Start-up at 1 mA with the filter capacitor empty, enable at 10 us.
 
+.. figure:: dropout_recovery.png
+
+   Recovery from dropout: VIN falls from 3.3 V to 2.4 V in 10 us and returns in 1 us, at 20 mA on
+   the 2.5 V range.
+
+.. figure:: filter_settling.png
+
+   The filter's settling after start-up, from the model with the parameters fitted at the typical
+   corner: the bypass opens 162 clocks after enable and leaves a step on REFF, which the
+   pseudo-resistor and Cf then settle with a time constant of about 17 ms.
+
 .. figure:: current_limit.png
 
-   Output voltage against output current as the load resistance falls from 200 ohm to 0.05 ohm. One
-   point of the 2.5 V sweep, at 27.55 ohm, converged to a second solution at 28 mV and 1 mA; the
-   points on either side lie on the limit curve.
+   Output voltage against output current as the load resistance falls from 200 ohm to 0.05 ohm in
+   one dc sweep, each point continued from the last.
 
 Modes
 -----
@@ -252,8 +283,14 @@ Stopped clock
    closed too.
 
 Dropout and its recovery
-   Below VOUT plus the dropout, the pass device is fully on and the output follows VIN. No bench of
-   the project's own shows the recovery when VIN comes back yet.
+   Below VOUT plus the dropout, the pass device is fully on and the output follows VIN less the
+   pass device's drop. When VIN comes back, the output returns to regulation without overshoot: in
+   the recovery bench, VIN falls to 2.4 V and returns to its corner value in 1 us on the 2.5 V range,
+   and the output overshoots its final value by at most 0.003% and is within 0.1% of it 2 to 72 us
+   after the edge (schematic, five corners, 0, 1 and 20 mA; the longest at no load, where only the
+   divider discharges the output). The bypass and filter are not disturbed; when VIN falls so far
+   that RDY falls, the sequencer opens the bypass and closes it again for 160 clocks once RDY
+   returns.
 
 Overload and short
    The current limit engages between 30 and 60 mA and holds the output current through the error
@@ -271,7 +308,15 @@ current, dropout, the current limit, enable and bypass, and the quiescent curren
 fits its parameters from simulations of the divider, the ilim level shift, the pass device and the
 OTA with its bias block at each corner, runs the model in Icarus, and compares its output with the
 whole regulator on transistors at 0, 5, 10, 15 and 20 mA on both ranges. The worst difference is the
-row model_agreement above. The sequencer's self-checking bench runs eskora_seq around this model.
+row model_agreement above. The filter's parameters come from a simulation of the reference filter
+fed by the bias block and loaded by the error amplifier: the step on REFF 100 us after the bypass
+opens, and from the operating point the offset of REFF, the resistance at 1 mHz and the capacitance
+from the corner frequency.
+
+The model makes the records that are too long for the transistors: with eskora_seq on a 1 MHz clock
+it starts the regulator at 1 mA on each range and records VOUT for 150 ms, from which the bench
+prints the step that the opening bypass leaves on VOUT and the time until VOUT stays within 10 uV of
+its final value. The sequencer's self-checking bench runs eskora_seq around the same model.
 
 Layout
 ------

@@ -125,7 +125,9 @@ the operating-point failures. Each finding was reproduced by a run before it was
      - masks a row
      - The unwrapped phase (cph), and no figure unless the phase at 0.1 Hz is within 5 degrees of 0
        (1 mHz for the limit loop). The output pole sits near 3 Hz at 0.1 mA, so 10 Hz is too high.
-     - make measure: loop_minus_72deg reads -72.4 degrees, loop_positive gives no figure.
+     - make measure: loop_minus_72deg reads -72.4 degrees, loop_positive gives no figure; for the
+       limit loop, a stand-in crossing at 100 kHz with 45.00 degrees reads 45.0006, and the same
+       stand-in with its limit output reversed gives no figure.
    * - C3
      - The filter bench fed rfilt from an ideal current and loaded REFF with a smaller PMOS than the
        OTA's input device, and no mismatch was run.
@@ -197,19 +199,27 @@ unchanged, RDY from 2.21 to 2.72 V as before, at most 0.49 uA more quiescent cur
 Review runs
 -----------
 
-``make review`` repeats the runs that no row holds and writes them to review_runs.txt, all on the
-schematic. The last recorded run was made on the first circuit, before the start-up, the gate boost,
-the drawn blocks and the power-up continuation of the decks, and has not been repeated since. In it:
+``make review`` repeats the runs that no row holds and writes them to review_runs.txt, on the
+schematic with rfilt and ota extracted from their drawn layouts. The last recorded run was made on the
+present circuit and decks, except for one mend that came after it (below). In it:
 
-- R2: v(GATE)/v(VIN) at 1 kHz was 1.006 to 1.015 over the five corners, and the 1 kHz PSRR 58.1 to
-  67.5 dB.
-- R3: the OTA and follower gave 29.7 to 33.8 dB, with the first pole at 5.6 to 7.3 MHz and the phase
-  45 degrees past it at 8.1 to 10.3 MHz, against a worst crossover of 0.59 MHz (ff_cold, 0.3 ohm).
-- R5: at ss_cold, 20 mA, 10 mohm, the break at VOUT and double injection both read 84.97 degrees.
-- R6, S2: the limit loop, broken at the current it feeds into FB, crossed at 19 kHz to 1.2 MHz with
-  83 to 128 degrees, except into a short at ss_cold, where no crossing was found.
-- R7: with VIN arriving 30 us after EN, func read -0.083% to +0.026% at every corner.
-- R8: at ff_hot and no load the output was 0.57% to 0.61% high.
-- R9: with the clock stopped after 5 and after 100 cycles, func read -0.058% and -0.050% at tt.
-- R10: at ss_hot and ss_cold on the 2.5 V range, REFF - VREF was -0.002 mV when BYP opened and 0.017
-  to 0.027 mV at 200 us.
+- R2: v(GATE)/v(VIN) at 1 kHz was 1.006 to 1.015 over the five corners, and the 1 kHz PSRR 57.6 to
+  66.3 dB.
+- R3: the OTA and follower gave 29.7 to 33.8 dB, with the first pole at 5.1 to 6.7 MHz and the second
+  at 7.2 to 9.4 MHz, against a worst crossover of 0.58 MHz (loop, ff_cold, 20 mA, 0.3 ohm).
+- R5: at ss_cold, 20 mA, 10 mohm, the break at VOUT and double injection both read 84.26 degrees.
+- R6, S2: the limit loop, broken at the current it feeds into FB, crossed at 0.42 to 1.23 MHz with
+  82.0 to 123.4 degrees at every corner, into 10 ohm and into 0.1 ohm; the phase at 1 mHz was within
+  0.0001 degrees of 0 in every run.
+- R7: with VIN arriving 30 us after EN, func read -0.082% to +0.035% at every corner.
+- R8: at ff_hot and no load the output was 0.62% to 0.65% high.
+- R9: with the clock stopped after 5 and after 100 cycles, func read -0.050% and -0.042% at tt.
+- R10: at ss_hot and ss_cold on the 2.5 V range, REFF - VREF was 0.001 to 0.002 mV when BYP opened
+  and -0.078 to -0.11 mV at 200 us, the step that the opening bypass leaves, which the model bench
+  follows for 150 ms.
+- C3: the filter at ss_cold and ff_hot, each with 30 mismatch samples, read 187 to 220 Mohm at
+  ff_hot, but at ss_cold sample 6 the operating point failed: Newton from the nodesets needed more
+  than ngspice's default 100 iterations, and gmin and source stepping then failed. The filter bench
+  (and the model bench's filter deck) now allow 500 iterations. Rerun alone after that mend
+  (``signoff sim signoff/eskora.toml filter --corner ss_cold``), all 30 samples read 194 to 255 Mohm
+  against the 300 Mohm limit. The rows hold these samples at tt only, where all 30 passed.

@@ -205,3 +205,24 @@ second solution with the output stage nearly off, while a transient into the sam
 down to 0.05 ohm in one dc sweep so that each point continues from the last, and steps the load for
 the ripple run with a conductance ramp in place of an altered resistor, which had stopped with a time
 step too small at ss_hot.
+
+Recovery bench outside dropout
+------------------------------
+The first recovery bench took VIN down to 2.6 V. On the 2.5 V range at tt and 20 mA the output fell
+only to 2.458 V, 0.7% low, so the regulator never left regulation, and at 1 mA it never left the 1%
+band in which the recovery time was read, which then found no crossing. VIN now falls to 2.4 V,
+below the output at every load, and the recovery time is read against a 0.1% band.
+
+Filter figures of the model bench lost between analyses
+-------------------------------------------------------
+The model bench's filter deck computed the capacitance from the corner frequency after a second ac
+analysis, but each analysis starts a plot of its own, so fc_hz was no longer in scope and ngspice
+stopped with an invalid expression; the bench failed as it should. The corner is now carried across
+in a variable.
+
+Filter operating point at ss_cold, mismatch sample 6
+----------------------------------------------------
+make review ran the filter bench's 30 mismatch samples at ss_cold, which the rows hold at tt only.
+Sample 6 gave no resistance: from the nodesets of its power-up, Newton did not converge within
+ngspice's default 100 iterations, gmin and source stepping failed after it, and the REFF check left
+the figure out. With 500 iterations allowed, all 30 samples converged, at 194 to 255 Mohm.

@@ -16,6 +16,8 @@ module eskora_ldo_model #(
     parameter real I_LIMIT = 0.045,       // current-limit onset, A
     parameter real R_FILTER = 225.0e6,    // pseudo-resistor, ohm
     parameter real C_FILTER = 75.0e-12,   // filter capacitor, F
+    parameter real V_INJECT = 0.0,        // step on REFF when the bypass opens, V
+    parameter real V_OFFSET = 0.0,        // REFF less VREF once settled with the bypass open, V
     parameter real IQ_0 = 110.0e-6,       // quiescent current at no load, A
     parameter real V_READY = 2.5,         // VIN at which RDY rises, V
     parameter real STEP_NS = 100.0        // integration step of the filter, ns
@@ -33,15 +35,20 @@ module eskora_ldo_model #(
 
     real reff = 0.0;
     real beta, vnominal, ipass, vsg, target, headroom;
+    logic bypass_was = 1'b0;
 
     assign RDY = EN && (VIN >= V_READY);
 
-    // filtered reference: the bypass ties REFF to VREF, Mr and Cf low-pass it otherwise
+    // filtered reference: the bypass ties REFF to VREF; as it opens, its charge steps REFF by
+    // V_INJECT, and Mr and Cf then settle REFF to VREF + V_OFFSET with the time constant R*C
     always #(STEP_NS) begin
         if (EN && BYP)
             reff = VREF;
+        else if (EN && bypass_was)
+            reff = reff + V_INJECT;
         else if (EN)
-            reff = reff + (VREF - reff) * (STEP_NS * 1.0e-9) / (R_FILTER * C_FILTER);
+            reff = reff + (VREF + V_OFFSET - reff) * (STEP_NS * 1.0e-9) / (R_FILTER * C_FILTER);
+        bypass_was = EN && BYP;
     end
 
     // closed loop: GATE must sit VSG below VIN for the pass current, and FB sits that far from REFF

@@ -23,9 +23,14 @@ set cases {
     {limit    ilim_ma      limit_40ma        {range 0}                      40.0   0.2}
     {limit    ripple_pct   limit_40ma        {range 0}                      0.0    0.05}
     {iq       iq_ua        iq_100ua          {range 0}                      100.0  0.5}
+    {recovery overshoot_pct recovery_ring    {}                             1.958  0.03}
+    {recovery recovery_us  recovery_ring     {}                             71.0   0.5}
+    {recovery recovery_us  output_plus_1pct  {}                             fails  {}}
     {bias     t_start_us   bias_one_microsecond {}                         {3.0 0.0} 0.1}
     {review/loop_double voltage_pm_deg loop_45deg_loaded {}                  45.36  0.5}
     {review/loop_double double_pm_deg  loop_45deg_loaded {}                  45.36  0.5}
+    {review/limit_loop  limit_pm_deg   limit_loop_45deg  {}                  45.0   0.5}
+    {review/limit_loop  limit_pm_deg   limit_loop_positive {}                fails  {}}
 }
 
 # cases known to miss, each with its reason; they are printed but do not fail the run

@@ -52,6 +52,27 @@ check "worst difference last" [expr {[near $worst 0.7 1e-12] && $where == 2}]
 lassign [worst_difference {1.5 2.0 3.1} {1.0 2.0 3.0}] worst where
 check "worst difference with the lists swapped" [expr {[near $worst 0.5 1e-12] && $where == 0}]
 
+# a start-up record that steps by 1 mV, rising and then falling, when the bypass opens at 10 ms and
+# settles with 10 ms: it is within 10 uV from 10 ms * ln(100) = 46.05 ms after the opening
+proc record {sign tau} {
+    set rows {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set time [expr {$k * 1e-4}]
+        if {$time < 0.01} {
+            lappend rows [list $time 1.0 1]
+        } else {
+            lappend rows [list $time [expr {1.0 + $sign * 1e-3 * exp(-($time - 0.01) / $tau)}] 0]
+        }
+    }
+    return $rows
+}
+foreach sign {1 -1} {
+    lassign [settling [record $sign 0.01] 1e-5] step settle
+    check "settling of a step of sign $sign" [expr {[near $step 1e-3 1e-9] && [near $settle 0.04605 1e-4]}]
+}
+lassign [settling [record 1 0.01] 2e-5] step settle
+check "settling to a wider band" [near $settle 0.03912 1e-4]
+
 # printed values
 set found [figures "beta_18 = 6.6e-01\nnoise line\nr_divider = 99136.2\nbad = abc"]
 check "printed values read" [expr {[near [figure $found beta_18] 0.66 1e-12] && [near [figure $found r_divider] 99136.2 1e-9]}]
@@ -66,6 +87,19 @@ check "a root fit from two points fails" [fails {fit_root {1 2} {1 2}}]
 check "unequal lists fail" [fails {worst_difference {1 2} {1}}]
 check "an empty comparison fails" [fails {worst_difference {} {}}]
 check "a garbled value fails" [fails {worst_difference {1 x} {1 2}}]
+set closed {}
+foreach row [record 1 0.01] {
+    lappend closed [lreplace $row 2 2 1]
+}
+check "a record that never opens the bypass fails" [fails {settling $closed 1e-5}]
+check "the same record with its bypass opening is read" [expr {![fails {settling [record 1 0.01] 1e-5}]}]
+check "a record that ends unsettled fails" [fails {settling [record 1 0.2] 1e-5}]
+set garbled [record 1 0.01]
+lset garbled 500 {0.05 x 0}
+check "a garbled record row fails" [fails {settling $garbled 1e-5}]
+lset garbled 500 {0.05 1.0}
+check "a record row without the bypass fails" [fails {settling $garbled 1e-5}]
+check "a short record fails" [fails {settling [lrange [record 1 0.01] 0 10] 1e-5}]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -30,7 +30,9 @@ tt (3.3 V, 27 C), ss_cold and ss_hot (2.9 V, -40 and 125 C, high passives), ff_c
 -40 and 125 C, low passives). In signoff/eskora.toml every row simulates the drawn rfilt and ota from
 their extracted netlists and the other blocks from their schematics with estimated wire loads; the
 table calls that source "schematic, rfilt and ota extracted". Two figures come from later runs of
-single benches after a bench was mended, and say so. doc/datasheet.rst gives the curves and the modes.
+single benches after a bench was mended, and say so. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the ports, the curves, the modes and the model's long
+records.
 
 | Row | Figure | Worst corner | Limit | Source | Status |
 |---|---|---|---|---|---|
@@ -53,6 +55,7 @@ single benches after a bench was mended, and say so. doc/datasheet.rst gives the
 | limit_stability, ripple into 10 ohm | 0.18% | ss_hot | at most 5% | schematic, rfilt and ota extracted | met |
 | bias_startup, enable step and 100 us VIN ramp | 2.5 us | ss_hot | at most 20 us | schematic | met |
 | loadreg, 0 and 20 mA, both ranges (the project's own) | -1.29% | ss_hot, 20 mA | within 2% | schematic, rfilt and ota extracted | met |
+| dropout_overshoot, VIN back from 2.4 V in 1 us, 2.5 V range, 0 and 20 mA (the project's own) | 0.003% | ff_hot, 0 mA | at most 1% | schematic, rfilt and ota extracted; recovery bench at each corner before the check | met |
 | model_agreement, model against transistors, 0 to 20 mA, both ranges | 1.5 mV | ss_hot | at most 5 mV | model against the schematic, rfilt and ota extracted; from a later run of the model bench at each corner, after a 5 mA load step let the check's sweep jump to a second solution at ff_hot (12 mV) | met |
 | seq_failures and seq_checks, sequencer bench around the model | 0 of 61 | | 0 failures | RTL and model in Icarus | met |
 | seq_reset, unknown outputs after reset | 0 | | 0 | RTL in Icarus | met |
