@@ -19,7 +19,7 @@ module model_tb;
     parameter real C_FILTER = 75.0e-12;
     parameter real V_INJECT = 0.0;
     parameter real V_OFFSET = 0.0;
-    parameter real RECORD_MS = 150.0;     // about eight filter time constants at the slow corner
+    parameter real RECORD_MS = 150.0;     // about seven filter time constants at ss_hot (22 ms)
     parameter real SAMPLE_US = 10.0;
 
     real vin = VDD, vref = 1.2, iload = 1.0e-3;

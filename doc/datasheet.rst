@@ -102,7 +102,7 @@ its limit.
      - -0.082%
      - ss_cold
      - within 2%
-     - schematic, check (ss_hot from a later func run)
+     - schematic, check
    * - Output error at 1 mA, mean and 3 sigma of 30 mismatch samples
      - -0.58%
      - ss_hot, 2.5 V
@@ -149,7 +149,7 @@ its limit.
      - at most 120 uA
      - schematic, check
    * - Start-up, distance from final 200 us after enable
-     - 0.0001%
+     - 0.00008%
      - ff_cold
      - at most 1%
      - schematic, check
@@ -188,27 +188,28 @@ its limit.
      - 0.003%
      - ff_hot, 0 mA
      - at most 1%
-     - schematic, recovery bench at each corner
+     - schematic, check
    * - Recovery after that return, until VOUT stays within 0.1% of its final value (no limit)
      - 2.1 to 72 us
      - ff_hot, 0 mA
      -
-     - schematic, recovery bench at each corner and at 0, 1 and 20 mA
+     - schematic, check (0 and 20 mA); 4.5 to 9.8 us at 1 mA in a run of the recovery bench at
+       each corner before it
    * - Step on VOUT as the bypass opens after start-up, 1 mA (no limit)
      - 115 to 446 uV
      - ff_cold, 2.5 V
      -
-     - model, model bench at each corner
+     - model, check
    * - Settling after the bypass opens, until VOUT stays within 10 uV of its final value (no limit)
      - 41 to 62 ms
      - ss_hot, 2.5 V
      -
-     - model, model bench at each corner
+     - model, check
    * - Model against transistors, 0 to 20 mA, both ranges
-     - 1.5 mV
+     - 1.43 mV
      - ss_hot
      - at most 5 mV
-     - model, model bench run at each corner after the check
+     - model against the schematic, check
 
 Typical curves
 --------------

@@ -29,19 +29,18 @@ The figures below were made by `make check` in a fresh clone (run "check"), at t
 tt (3.3 V, 27 C), ss_cold and ss_hot (2.9 V, -40 and 125 C, high passives), ff_cold and ff_hot (3.6 V,
 -40 and 125 C, low passives). In signoff/eskora.toml every row simulates the drawn rfilt and ota from
 their extracted netlists and the other blocks from their schematics with estimated wire loads; the
-table calls that source "schematic, rfilt and ota extracted". Two figures come from later runs of
-single benches after a bench was mended, and say so. The datasheet,
+table calls that source "schematic, rfilt and ota extracted". The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the curves, the modes and the model's long
 records.
 
 | Row | Figure | Worst corner | Limit | Source | Status |
 |---|---|---|---|---|---|
 | regulates_tt, output error at 1 mA, sequencer in the loop | -0.049% | tt, 1.8 V | within 2% | schematic, rfilt and ota extracted | met |
-| regulates, the same at every corner | -0.082% | ss_cold | within 2% | the same; ss_hot stopped in the check with a time reversal of the Icarus link, mended by reltol=1e-4 and run again by itself | met |
+| regulates, the same at every corner | -0.082% | ss_cold | within 2% | schematic, rfilt and ota extracted | met |
 | error, 1 mA, mean and 3 sigma of mismatch (30 samples, five corners) | -0.58% | ss_hot, 2.5 V | within 2% | schematic, rfilt and ota extracted | met |
 | dropout, 20 mA, 2.5 V range | 186 mV | ss_hot | at most 350 mV | schematic, rfilt and ota extracted | met |
 | phase_margin, 0.1 to 20 mA, both ESRs, both ranges | 84.3 deg | ss_cold, 20 mA, 10 mohm | at least 45 deg | schematic, rfilt and ota extracted; the same 84.3 deg in signoff/ota.toml, which passed DRC and LVS | met |
-| startup, distance from final 200 us after enable | 0.0001% | ff_cold | at most 1% | schematic, rfilt and ota extracted | met |
+| startup, distance from final 200 us after enable | 0.00008% | ff_cold | at most 1% | schematic, rfilt and ota extracted | met |
 | psrr_1k, 20 mA, 1.8 V range | 57.6 dB | ss_hot | at least 50 dB | schematic, rfilt and ota extracted | met |
 | noise, 10 Hz to 100 kHz, 10 mA, 2.5 V range (from .noise) | 55.0 uVrms | ss_hot | at most 90 uVrms | schematic, rfilt and ota extracted | met |
 | iq, no load | 115.7 uA | tt, 2.5 V | at most 120 uA | schematic, rfilt and ota extracted | met |
@@ -52,11 +51,11 @@ records.
 | filter_r_mismatch, every one of 30 samples (the project's own) | 246 Mohm | tt, sample 20 | at most 300 Mohm | schematic, rfilt and ota extracted | met |
 | filter_corner | 13.4 Hz | ff_cold | at most 20 Hz | schematic, rfilt and ota extracted; 13.4 Hz in signoff/rfilt.toml, which passed DRC and LVS | met |
 | current_limit, onset, 10 ohm and short, both ranges | 38.2 to 47.9 mA | ss_cold, ff_hot | 30 to 60 mA | schematic, rfilt and ota extracted | met |
-| limit_stability, ripple into 10 ohm | 0.18% | ss_hot | at most 5% | schematic, rfilt and ota extracted | met |
+| limit_stability, ripple into 10 ohm | 0.17% | ss_hot | at most 5% | schematic, rfilt and ota extracted | met |
 | bias_startup, enable step and 100 us VIN ramp | 2.5 us | ss_hot | at most 20 us | schematic | met |
 | loadreg, 0 and 20 mA, both ranges (the project's own) | -1.29% | ss_hot, 20 mA | within 2% | schematic, rfilt and ota extracted | met |
-| dropout_overshoot, VIN back from 2.4 V in 1 us, 2.5 V range, 0 and 20 mA (the project's own) | 0.003% | ff_hot, 0 mA | at most 1% | schematic, rfilt and ota extracted; recovery bench at each corner before the check | met |
-| model_agreement, model against transistors, 0 to 20 mA, both ranges | 1.5 mV | ss_hot | at most 5 mV | model against the schematic, rfilt and ota extracted; from a later run of the model bench at each corner, after a 5 mA load step let the check's sweep jump to a second solution at ff_hot (12 mV) | met |
+| dropout_overshoot, VIN back from 2.4 V in 1 us, 2.5 V range, 0 and 20 mA (the project's own) | 0.003% | ff_hot, 0 mA | at most 1% | schematic, rfilt and ota extracted | met |
+| model_agreement, model against transistors, 0 to 20 mA, both ranges | 1.43 mV | ss_hot | at most 5 mV | model against the schematic, rfilt and ota extracted | met |
 | seq_failures and seq_checks, sequencer bench around the model | 0 of 61 | | 0 failures | RTL and model in Icarus | met |
 | seq_reset, unknown outputs after reset | 0 | | 0 | RTL in Icarus | met |
 | flow_violations, flow_setup, flow_hold | 0, 899 ns, 0.23 ns | slow (setup), fast (hold) | 0, at least 0, at least 0 | routed sequencer, stock OpenROAD flow | met |
@@ -151,7 +150,7 @@ ties within 20 um of every N+ area, LU.b, and the spacing beside wide lines). Th
 signoff's DRC runs the kit's full deck, which holds both rules, and the project writes no check that
 signoff makes.
 
-The whole check (`bash .ci/run` in a fresh clone with an empty HOME) took 61 min 38 s of wall time on
-8 cores, 360 CPU-minutes, against an aim of 30 minutes. Most of it is the 300 mismatch runs of the error
-row and the 150 of filter_r_mismatch, each of which simulates the extracted rfilt with its 500 unit
-devices.
+The whole check (`bash .ci/run` in a fresh clone with an empty HOME) took 78 min 2 s of wall time on
+8 cores, 485 CPU-minutes, against an aim of 30 minutes: 55 min for the rows of signoff/eskora.toml,
+most of it the 300 mismatch runs of the error row (30 samples, five corners, both ranges), and 21 min
+for the planted faults, most of it the ten whole-circuit runs of regulates under the divider fault.
