@@ -62,7 +62,7 @@ records.
 | short_peak, 0.1 ohm short in 1 us at 20 mA (stretch, the project's own) | 378 mA | ff_cold | at most 120 mA | schematic, rfilt and ota extracted | missed, open as fast_clamp |
 
 Four planted faults must be caught: one input-pair unit of the OTA wired across the common centroid
-(LVS in signoff/ota.toml), a divider section drawn 10 um long (regulates), the bias core's degeneration
+(LVS in signoff/ota.toml), a divider section drawn 10 um long (regulates_tt), the bias core's degeneration
 resistor entered 5 times short (iq), and a sequencer count that ends one clock early (seq_failures).
 signoff/pending lists what is still open.
 
