@@ -150,7 +150,7 @@ ties within 20 um of every N+ area, LU.b, and the spacing beside wide lines). Th
 signoff's DRC runs the kit's full deck, which holds both rules, and the project writes no check that
 signoff makes.
 
-The whole check (`bash .ci/run` in a fresh clone with an empty HOME) took 78 min 2 s of wall time on
-8 cores, 485 CPU-minutes, against an aim of 30 minutes: 55 min for the rows of signoff/eskora.toml,
-most of it the 300 mismatch runs of the error row (30 samples, five corners, both ranges), and 21 min
-for the planted faults, most of it the ten whole-circuit runs of regulates under the divider fault.
+The whole check (`bash .ci/run` in a fresh clone with an empty HOME) took 52 min 40 s of wall time
+on 8 cores, 388 CPU-minutes, against an aim of 30 minutes: 48 min for the rows of signoff/eskora.toml,
+most of it the 300 mismatch runs of the error row (30 samples, five corners, both ranges), and 4 min
+for the planted faults.
