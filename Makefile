@@ -9,7 +9,9 @@ NGSPICE ?= ngspice
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 
-TYPICAL := func loadreg error dropout loop startup psrr noise iq step limit bias filter
+TYPICAL := func loadreg dropout loop startup psrr noise iq step limit short bias filter recovery
+# the error deck loads the statistical models, which signoff runs only with samples
+SAMPLES ?= 5
 
 # stop with the name of a missing tool
 require = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) is not installed, it is needed for $@" >&2; exit 1; }
@@ -56,10 +58,13 @@ plots: $(LAYOUT:%=doc/%_layout.png)
 doc/%_layout.png: $(BUILD)/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-# every bench at the typical corner, figures only
-sim: kit rtl
+# every bench at the typical corner, figures only; the error bench with a few mismatch samples
+sim: kit rtl layout
 	$(call require,$(SIGNOFF))
-	$(SIGNOFF) sim $(CONFIG) $(TYPICAL) --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/typical | tee $(BUILD)/typical.log
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) $(TYPICAL) --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/typical || status=1; \
+	$(SIGNOFF) sim $(CONFIG) error --corner tt --samples $(SAMPLES) -j $(JOBS) --out $(BUILD)/typical_error || status=1; \
+	exit $$status
 
 # known answers for the figures that the decks compute
 measure:

@@ -127,7 +127,8 @@ def place_row(y, items):
         place(device, x, y)
         finger = w / ng
         for index, net in enumerate(strips):
-            terminals.append(("strip", x + 0.15 + index * (l + 0.38), y + finger, net))
+            if net:
+                terminals.append(("strip", x + 0.15 + index * (l + 0.38), y + finger, net))
         # the PCell has no gate contact: poly is run out below the active
         for index in range(ng):
             centre = x + 0.34 + l / 2 + index * (l + 0.38)
@@ -188,43 +189,44 @@ def with_taps(units, tap, every):
     return row + [tap]
 
 
-# nmos mirror: 100 diode units, 40 boost units and the sink, w 1 l 5 each
+# a series stack is one device of ng fingers whose inner strips are left open, drawn in two
+# halves with a tap between them to keep every n+ area within 20 um of a substrate tie
+def stack(kind, ng, first, middle, last, gate):
+    halves = [[first] + [None] * (ng // 2 - 1) + [middle], [middle] + [None] * (ng // 2 - 1) + [last]]
+    return [(kind, ng // 2, 5, ng // 2, strips, gate) for strips in halves]
+
+
+def mirror_row(units, counts, block, tap):
+    left = interleave(counts)
+    names = ["dummy"] + left
+    row = with_taps([units[name] for name in names], tap, 3)
+    row += [block[0], tap, block[1], tap]
+    right = [units[name] for name in left[::-1] + ["dummy"]]
+    return row + with_taps(right, tap, 3)[1:]
+
+
+# nmos mirror: ten diode units, four boost units and the sink stack of ten, w 1 l 5 each
 ground_tap = ("ptap", "GND", 1)
 nmos_units = {
     "diode": ("n", 1, 5, 1, ["GND", "nbias"], "nbias"),
     "boost": ("n", 1, 5, 1, ["GND", "boostn"], "nbias"),
-    "sink": ("n", 1, 5, 1, ["GND", "REFIN"], "nbias"),
     "dummy": ("n", 1, 5, 1, ["GND", "GND"], "GND"),
 }
-nmos_rows = []
-for index, counts in enumerate(({"diode": 34, "boost": 13}, {"diode": 33, "boost": 14}, {"diode": 33, "boost": 13})):
-    names = interleave(counts)
-    if index == 1:
-        names.insert(len(names) // 2, "sink")
-    units = [nmos_units[name] for name in ["dummy"] + names + ["dummy"]]
-    nmos_rows.append(with_taps(units, ground_tap, 4))
-nmos_rows[1] += [("n", 1, 0.45, 1, ["REFIN", "boostn"], "BYP_H"), ground_tap]
+sink = stack("n", 10, "GND", "sinkmid", "REFIN", "nbias")
+nmos_row = mirror_row(nmos_units, {"diode": 5, "boost": 2}, sink, ground_tap)
+nmos_row += [("n", 1, 0.45, 1, ["REFIN", "boostn"], "BYP_H"), ground_tap]
 
-# pmos mirror: 100 diode, 100 copy and 40 boost units with the feed, w 1 l 5 each
+# pmos mirror: ten diode, ten copy and four boost units around the feed stack of ten
 supply_tap = ("ntap", "VIN", 1)
 pmos_units = {
     "diode": ("p", 1, 5, 1, ["VIN", "IBIAS"], "IBIAS"),
     "copy": ("p", 1, 5, 1, ["VIN", "nbias"], "IBIAS"),
     "boost": ("p", 1, 5, 1, ["VIN", "boostp"], "IBIAS"),
-    "feed": ("p", 1, 5, 1, ["VIN", "gate"], "IBIAS"),
     "dummy": ("p", 1, 5, 1, ["VIN", "VIN"], "VIN"),
 }
-pmos_rows = []
-for index in range(5):
-    names = interleave({"diode": 10, "copy": 10, "boost": 4})
-    if index % 2:
-        names = [{"diode": "copy", "copy": "diode"}.get(name, name) for name in names]
-    names = names + names[::-1]
-    if index == 2:
-        names.insert(len(names) // 2, "feed")
-    units = [pmos_units[name] for name in ["dummy"] + names + ["dummy"]]
-    pmos_rows.append(with_taps(units, supply_tap, 4))
-pmos_rows[2] += [("p", 1, 0.45, 1, ["gate", "boostp"], "BYPB_H"), supply_tap]
+feed = stack("p", 10, "VIN", "feedmid", "gate", "IBIAS")
+pmos_row = mirror_row(pmos_units, {"diode": 5, "copy": 5, "boost": 2}, feed, supply_tap)
+pmos_row += [("p", 1, 0.45, 1, ["gate", "boostp"], "BYPB_H"), supply_tap]
 
 # mr among the 90 units of mb, seven rows of thirteen, a tap beside every unit
 array_tap = ("ptap", "GND", 2)
@@ -253,18 +255,19 @@ switches = [
 switches.insert(0, ("gap", reff_x - 2.0 - sum(advance(item) for item in switches)))
 
 # rows bottom to top; the guard ring around mr and mb takes a slot in two channels
-riser_nets = ["GND", "VIN", "IBIAS", "nbias", "gate", "REFIN", "boostp", "boostn", "BYP_H", "BYPB_H", "REFF"]
-stack = [(row, False) for row in nmos_rows + pmos_rows]
-stack += [(row, index == 0) for index, row in enumerate(array_rows)]
-stack += [(switches, True)]
+riser_nets = ["GND", "VIN", "IBIAS", "nbias", "gate", "REFIN", "BYP_H", "BYPB_H", "REFF"]
+local_nets = ["sinkmid", "feedmid", "boostp", "boostn"]
+rows = [(nmos_row, False), (pmos_row, False)]
+rows += [(row, index == 0) for index, row in enumerate(array_rows)]
+rows += [(switches, True)]
 
 
 def nets_of(terminals, kind):
-    return sorted({t[3] for t in terminals if t[0] == kind}, key=riser_nets.index)
+    return sorted({t[3] for t in terminals if t[0] == kind}, key=(riser_nets + local_nets).index)
 
 
 y, below, placed, ring_levels = 1.0, [], [], []
-for items, ring in stack + [(None, False)]:
+for items, ring in rows + [(None, False)]:
     lower = nets_of(below, "strip")
     connect({net: y + pitch * (index + 1) for index, net in enumerate(lower)}, below, "strip")
     y += pitch * len(lower)
@@ -273,7 +276,7 @@ for items, ring in stack + [(None, False)]:
         y += 1.4
     if items is None:
         break
-    gates = sorted({item[5] for item in items if item[0] in "np"}, key=riser_nets.index)
+    gates = sorted({item[5] for item in items if item[0] in "np"}, key=(riser_nets + local_nets).index)
     row_y = y + pitch * len(gates) + 1.2
     below, extents = place_row(row_y, items)
     connect({net: y + pitch * (index + 1) for index, net in enumerate(gates)}, below, "gate")
@@ -282,14 +285,14 @@ for items, ring in stack + [(None, False)]:
 channel_top = y
 
 # wells and thick oxide
-nwell(span(sum(placed[3:8], [])))
-nwell(span(placed[15], 1, 4))
+nwell(span(placed[1]))
+nwell(span(placed[9], 1, 4))
 
 devices = span(sum(placed, []))
 right = devices[2]
 risers = {net: -1.5 - pitch * index for index, net in enumerate(riser_nets[:-1])}
 risers["REFF"] = reff_x
-ring_left, ring_right = min(risers.values()) - 1.2, span(sum(placed[8:15], []))[2] + 1.5
+ring_left, ring_right = min(risers.values()) - 1.2, span(sum(placed[2:9], []))[2] + 1.5
 box("thick_oxide", ring_left - 1.0, devices[1] - 1.0, right + 1.0, devices[3] + 1.0)
 
 # guard ring around mr and mb
@@ -343,6 +346,9 @@ via_stack(risers["GND"], ground_y, False)
 # metal2 tracks onto the metal3 risers
 reach = {"GND": ring_levels + [ground_y], "REFF": [stack_y]}
 for (net, level), xs in tracks.items():
+    if net in local_nets:
+        box("metal2", min(xs) - half, level - half, max(xs) + half, level + half)
+        continue
     xs = list(xs) + [risers[net]]
     via2(risers[net], level)
     reach.setdefault(net, []).append(level)
