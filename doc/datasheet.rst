@@ -328,5 +328,5 @@ Layout
 
 .. figure:: rfilt_layout.png
 
-   The reference filter (layout/rfilt.py), 114,056 um2, with Cf as 20 cap_cmim units above the
+   The reference filter (layout/rfilt.py), 98,799 um2, with Cf as 20 cap_cmim units above the
    mirrors and the pseudo-resistor array.

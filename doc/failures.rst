@@ -226,3 +226,40 @@ make review ran the filter bench's 30 mismatch samples at ss_cold, which the row
 Sample 6 gave no resistance: from the nodesets of its power-up, Newton did not converge within
 ngspice's default 100 iterations, gmin and source stepping failed after it, and the REFF check left
 the figure out. With 500 iterations allowed, all 30 samples converged, at 194 to 255 Mohm.
+
+Extracted filter too slow to simulate
+-------------------------------------
+The first drawn rfilt built its 1:100 feed and sink mirrors from 1u/5u unit devices, 100 diode units
+against one copy, with 40 more units for the gate boost. Extraction keeps every gate region as a
+device, so the filter alone held 507 MOS instances against 163 in the rest of the regulator, and
+every run that simulated it paid for them: a clean-clone check took 50 min 50 s and 20,561
+CPU-seconds (run "baseline" below), and one loadreg run at tt took 62 s against 15 s with every block
+as a schematic. The copies are now ten units in series against ten in parallel, and the boost four
+units against the ten of each diode. A long-channel series stack behaves as one device of the summed
+length (C. Galup-Montoro, M. C. Schneider and I. J. B. Loss, "Series-parallel association of FETs
+for high gain and high frequency applications", IEEE JSSC, 1994), so each ratio is still a ratio of
+identical units, and the feed averages its mismatch over ten units where it had one. The extracted
+filter has 171 devices and the loadreg run above takes 14 s. With the same bias, the resistance fell
+by 1.1% at tt and 1.4% at ss_hot (222.3 against 224.8 Mohm, 266.4 against 270.1 Mohm, filter bench,
+schematic). The diode and copy units now carry ten times the current density, and these runs do not
+separate that from the other causes.
+
+Series pseudo-resistor
+----------------------
+The mismatch run of the new filter (30 samples at tt and at ss_hot, extracted) gave a sigma of 12.6
+Mohm at tt and 11.5 Mohm at ss_hot, as before the change, so the spread of R is set by Mr's own
+threshold mismatch and not by the feed. Mr was then drawn as three 6u/20u units in series among 30 Mb
+units of the same size, which keeps N = 90 with nine times Mr's area and cuts the array from 105 to
+39 devices. The wider drains and two inner nodes leaked more onto REFF: at ss_hot REFF sat 0.119 mV
+under REFIN (0.065 mV with one 2u/20u unit), over the filter bench's 0.1 mV check, and the bench gave
+no corner there. Mr and Mb went back to the single unit among 90.
+
+Operating point from nodesets without a power-up
+------------------------------------------------
+The power-up transient of settle.sh was tried behind an op at reltol 1e-6 from nodesets on REFF, FB
+and VOUT. On the loadreg bench (20 runs) it converged at 14 of them and gave the same figures within
+0.001%, but at ss_cold and ss_hot and once at tt Newton failed, and gmin stepping, source stepping and
+the transient fallback took 10 to 15 s before the power-up transient could start, longer than the
+transient itself. A first power-up at reltol 1e-3 saved about a third of the transient, but two of
+six error runs then left REFF more than 0.1 mV from VREF and the figures moved by up to 0.0015%.
+settle.sh was left as it was.

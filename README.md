@@ -92,7 +92,7 @@ reference, so the noise figure needs the clock.
 |---|---|---|
 | bias | ip/bias.spice | beta multiplier with rppd, start-up whose pull-up has its gate on GND, enable, RDY detector, sink outputs of 5, 1 and 2 uA |
 | lvlshift | ip/lvlshift.spice | three DVDD-to-VIN latches for EN, RANGE and BYP, one VIN-to-DVDD shifter for RDY |
-| rfilt | ip/rfilt.spice | Mr, Mb, the sink that returns Mb's current, gate boost while bypassed, bypass switch, Cf (drawn, layout/rfilt.py) |
+| rfilt | ip/rfilt.spice | Mr, Mb, the feed and sink of Mb's current (ten units in series against ten in parallel), gate boost while bypassed, bypass switch, Cf (drawn, layout/rfilt.py) |
 | ota | ip/ota.spice | input pair, mirrors with a cascoded VIN-side branch, wide-swing sink, 300 kohm gain-setting load, follower, disable (drawn, layout/ota.py) |
 | pass | ip/pass.spice | main PMOS (2000/0.45) and sense PMOS (2/0.45) |
 | ilim | ip/ilim.spice | sense drain held at VOUT, threshold from VREF over rppd, integrator, degenerated PMOS into FB |
@@ -110,7 +110,7 @@ build/layout/CELL.gds during the build. No GDS is committed.
 | Block | Script | Matching | Area | Picture |
 |---|---|---|---|---|
 | ota | layout/ota.py | input pair as eight units in ABBAABBA, load mirror and its copies in two rows turned 180 degrees about the centre, dummies at the row ends | 5,538 um2 | doc/ota_layout.png |
-| rfilt | layout/rfilt.py | Mr as the centre unit of a 7 by 13 array of Mb units in one guard ring, 1:100 mirrors as interleaved unit rows, Cf as 20 units under one plate | 114,056 um2 | doc/rfilt_layout.png |
+| rfilt | layout/rfilt.py | Mr as the centre unit of a 7 by 13 array of Mb units in one guard ring, each 1:100 mirror as a stack of ten units in series centred among its ten parallel units in one row, Cf as 20 units under one plate | 98,799 um2 | doc/rfilt_layout.png |
 
 signoff/ota.toml and signoff/rfilt.toml are the configurations of kind analog that run the kit's DRC
 and LVS on each block, extract it, and judge the block's locked row (phase margin with the extracted
