@@ -196,6 +196,58 @@ unchanged, RDY from 2.21 to 2.72 V as before, at most 0.49 uA more quiescent cur
        cut below about 40.
      - startup prints REFF - VREF when BYP opens.
 
+Review of the signed-off circuit
+--------------------------------
+
+One reviewer read the netlists, benches, layout scripts and model of the circuit that first signed
+off, and ran single benches on the schematic at tt, ff_cold, ss_hot and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - At enable the pass current peaks at 220 mA (tt) to 375 mA (ff_cold), and at 197 to 344 mA
+       when RANGE rises while enabled, because REFF reaches VREF within 3 to 5 us and the limit
+       integrator needs microseconds to act.
+     - degrades
+     - Not built yet; open in signoff/pending as startup_current.
+     - None yet.
+   * - S2
+     - The start-up bench takes its final value from a second copy whose bypass opens at the same
+       time, so a step frozen on Cf is common to both and reads about 0.
+     - masks startup
+     - Not built yet; open in signoff/pending as startup_final_value.
+     - None yet.
+   * - S3
+     - The model sets VOUT to 0 whenever its RDY, made from a fixed 2.5 V, is low, and V_READY, IQ_0
+       and I_LIMIT are not fitted.
+     - degrades
+     - Not built yet; open in signoff/pending as model_constants.
+     - None yet.
+   * - S4
+     - At ss_hot 30 mismatch samples of the pseudo-resistor read 243 to 294 Mohm, about 306 Mohm at
+       mean plus 3 sigma, while the row runs at tt only.
+     - degrades
+     - Partly taken up. The feed of Mb is now ten units in series, but the spread did not change
+       (sigma 12.6 Mohm at tt and 11.5 Mohm at ss_hot, 243 to 297 Mohm at ss_hot), so it is set by
+       Mr's own mismatch. Mr as three series units leaked 0.119 mV onto REFF at ss_hot and was
+       withdrawn (failures.rst). Open in signoff/pending as filter_r_spread.
+     - filter with 30 samples at tt and ss_hot (``signoff sim signoff/eskora.toml filter --samples
+       30 --corner tt,ss_hot``), extracted rfilt.
+   * - S5
+     - The dropout deck trusted an unchecked operating point; REFF was 0.62 mV off at ss_cold.
+     - minor
+     - The deck reaches its point by the power-up continuation at 3.6 V, where the sweep starts, and
+       fails its figure when REFF is more than 0.1 mV from VREF. With the new filter the old deck's
+       operating point failed outright at ff_hot.
+     - dropout at every corner.
+
 Review runs
 -----------
 

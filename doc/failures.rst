@@ -263,3 +263,12 @@ the transient fallback took 10 to 15 s before the power-up transient could start
 transient itself. A first power-up at reltol 1e-3 saved about a third of the transient, but two of
 six error runs then left REFF more than 0.1 mV from VREF and the figures moved by up to 0.0015%.
 settle.sh was left as it was.
+
+Dropout operating point at ff_hot
+---------------------------------
+With the new filter mirrors the dropout deck's plain operating point at ff_hot failed, the
+transient fallback stopped with a time step too small, and the row gave no figure (check run
+"new1"). The deck now reaches its point by the power-up continuation at 3.6 V, the start of its
+sweep, and fails its figure when REFF is more than 0.1 mV from VREF. The five corners then read 96.6
+to 187.9 mV, against 95.8 to 186.3 mV at the other four corners from the old deck, which took REFF
+as it found it.
