@@ -272,3 +272,15 @@ transient fallback stopped with a time step too small, and the row gave no figur
 sweep, and fails its figure when REFF is more than 0.1 mV from VREF. The five corners then read 96.6
 to 187.9 mV, against 95.8 to 186.3 mV at the other four corners from the old deck, which took REFF
 as it found it.
+
+Error row after the filter's mirrors were redrawn
+-------------------------------------------------
+The error row's worst figure moved from -0.58% (ss_hot, 2.5 V range, before the redraw) to +0.70%
+(ff_hot, 2.5 V range, run "check"), within its 2% limit. The kit draws each sample's mismatch device
+by device, so a circuit with another device list gets other draws under the same seed: the 30 samples
+at ff_hot on the 2.5 V range, run again on the circuit before the redraw (commit 296a11d, error
+bench, schematic with rfilt and ota extracted), correlate with the new ones at -0.06. Their standard
+deviation was 0.168% there and is 0.212% now, with means of +0.020% and +0.065%. The ratio of the
+variances, 1.59, lies under 1.86, the 5% point for 29 and 29 degrees of freedom, and the shift of the
+mean is 1.3 times its standard error, so these runs do not separate a change of the circuit from a
+new draw. Only that one condition was run on both circuits.

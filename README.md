@@ -25,7 +25,8 @@ the other blocks as schematics.
 
 ## Results
 
-The figures below were made by `make check` in a fresh clone (run "check"), at the five locked corners:
+The figures below were made by `bash .ci/run` in a fresh clone with an empty HOME at commit 912a788
+(run "check", which calls `make check`), at the five locked corners:
 tt (3.3 V, 27 C), ss_cold and ss_hot (2.9 V, -40 and 125 C, high passives), ff_cold and ff_hot (3.6 V,
 -40 and 125 C, low passives). In signoff/eskora.toml every row simulates the drawn rfilt and ota from
 their extracted netlists and the other blocks from their schematics with estimated wire loads; the
@@ -35,31 +36,36 @@ records.
 
 | Row | Figure | Worst corner | Limit | Source | Status |
 |---|---|---|---|---|---|
-| regulates_tt, output error at 1 mA, sequencer in the loop | -0.049% | tt, 1.8 V | within 2% | schematic, rfilt and ota extracted | met |
-| regulates, the same at every corner | -0.082% | ss_cold | within 2% | schematic, rfilt and ota extracted | met |
-| error, 1 mA, mean and 3 sigma of mismatch (30 samples, five corners) | -0.58% | ss_hot, 2.5 V | within 2% | schematic, rfilt and ota extracted | met |
-| dropout, 20 mA, 2.5 V range | 186 mV | ss_hot | at most 350 mV | schematic, rfilt and ota extracted | met |
+| regulates_tt, output error at 1 mA, sequencer in the loop | -0.050% | tt, 1.8 V | within 2% | schematic, rfilt and ota extracted | met |
+| regulates, the same at every corner | -0.081% | ss_cold | within 2% | schematic, rfilt and ota extracted | met |
+| error, 1 mA, mean and 3 sigma of mismatch (30 samples, five corners) | +0.70% | ff_hot, 2.5 V | within 2% | schematic, rfilt and ota extracted | met |
+| dropout, 20 mA, 2.5 V range | 187.9 mV | ss_hot | at most 350 mV | schematic, rfilt and ota extracted | met |
 | phase_margin, 0.1 to 20 mA, both ESRs, both ranges | 84.3 deg | ss_cold, 20 mA, 10 mohm | at least 45 deg | schematic, rfilt and ota extracted; the same 84.3 deg in signoff/ota.toml, which passed DRC and LVS | met |
 | startup, distance from final 200 us after enable | 0.00008% | ff_cold | at most 1% | schematic, rfilt and ota extracted | met |
 | psrr_1k, 20 mA, 1.8 V range | 57.6 dB | ss_hot | at least 50 dB | schematic, rfilt and ota extracted | met |
-| noise, 10 Hz to 100 kHz, 10 mA, 2.5 V range (from .noise) | 55.0 uVrms | ss_hot | at most 90 uVrms | schematic, rfilt and ota extracted | met |
+| noise, 10 Hz to 100 kHz, 10 mA, 2.5 V range (from .noise) | 55.1 uVrms | ss_hot | at most 90 uVrms | schematic, rfilt and ota extracted | met |
 | iq, no load | 115.7 uA | tt, 2.5 V | at most 120 uA | schematic, rfilt and ota extracted | met |
 | undershoot, 1 to 20 mA in 1 us (stretch) | 30.9 mV | ss_hot, 2.5 V | at most 40 mV | schematic, rfilt and ota extracted | met |
 | undershoot_esr, the same at 0.3 ohm ESR (stretch, the project's own) | 30.9 mV | ss_hot, 2.5 V | at most 40 mV | schematic, rfilt and ota extracted | met |
 | psrr_100k (stretch) | 56.7 dB | ss_hot | at least 30 dB | schematic, rfilt and ota extracted | met |
-| filter_r, pseudo-resistor | 270 Mohm | ss_hot | at most 300 Mohm | schematic, rfilt and ota extracted | met |
-| filter_r_mismatch, every one of 30 samples (the project's own) | 246 Mohm | tt, sample 20 | at most 300 Mohm | schematic, rfilt and ota extracted | met |
-| filter_corner | 13.4 Hz | ff_cold | at most 20 Hz | schematic, rfilt and ota extracted; 13.4 Hz in signoff/rfilt.toml, which passed DRC and LVS | met |
+| filter_r, pseudo-resistor | 266 Mohm | ss_hot | at most 300 Mohm | schematic, rfilt and ota extracted | met |
+| filter_r_mismatch, every one of 30 samples (the project's own) | 256.7 Mohm | tt, sample 6 | at most 300 Mohm | schematic, rfilt and ota extracted | met |
+| filter_corner | 13.5 Hz | ff_cold | at most 20 Hz | schematic, rfilt and ota extracted; 13.5 Hz in signoff/rfilt.toml, which passed DRC and LVS | met |
 | current_limit, onset, 10 ohm and short, both ranges | 38.2 to 47.9 mA | ss_cold, ff_hot | 30 to 60 mA | schematic, rfilt and ota extracted | met |
 | limit_stability, ripple into 10 ohm | 0.17% | ss_hot | at most 5% | schematic, rfilt and ota extracted | met |
 | bias_startup, enable step and 100 us VIN ramp | 2.5 us | ss_hot | at most 20 us | schematic | met |
-| loadreg, 0 and 20 mA, both ranges (the project's own) | -1.29% | ss_hot, 20 mA | within 2% | schematic, rfilt and ota extracted | met |
+| loadreg, 0 and 20 mA, both ranges (the project's own) | -1.28% | ss_hot, 20 mA | within 2% | schematic, rfilt and ota extracted | met |
 | dropout_overshoot, VIN back from 2.4 V in 1 us, 2.5 V range, 0 and 20 mA (the project's own) | 0.003% | ff_hot, 0 mA | at most 1% | schematic, rfilt and ota extracted | met |
-| model_agreement, model against transistors, 0 to 20 mA, both ranges | 1.43 mV | ss_hot | at most 5 mV | model against the schematic, rfilt and ota extracted | met |
+| model_agreement, model against transistors, 0 to 20 mA, both ranges | 1.36 mV | ss_hot | at most 5 mV | model against the schematic, rfilt and ota extracted | met |
 | seq_failures and seq_checks, sequencer bench around the model | 0 of 61 | | 0 failures | RTL and model in Icarus | met |
 | seq_reset, unknown outputs after reset | 0 | | 0 | RTL in Icarus | met |
 | flow_violations, flow_setup, flow_hold | 0, 899 ns, 0.23 ns | slow (setup), fast (hold) | 0, at least 0, at least 0 | routed sequencer, stock OpenROAD flow | met |
 | short_peak, 0.1 ohm short in 1 us at 20 mA (stretch, the project's own) | 378 mA | ff_cold | at most 120 mA | schematic, rfilt and ota extracted | missed, open as fast_clamp |
+
+The two undershoot rows read the same because the lowest output comes about 12 us after the load edge,
+when the loop has drooped and the capacitor's current is nearly zero; the 0.3 ohm ESR changes the
+output only during the edge (2.4944 V against 2.4965 V at 270.5 us, tt, 2.5 V range, step bench), and
+its zero, at 530 kHz, lies above the loop's crossover.
 
 Four planted faults must be caught: one input-pair unit of the OTA wired across the common centroid
 (LVS in signoff/ota.toml), a divider section drawn 10 um long (regulates_tt), the bias core's degeneration
@@ -122,7 +128,9 @@ last `signoff run` of each configuration.
 
 Two commands do all the set-up on a machine with the tools below:
 
-- `make` builds the sequencer and simulates every bench at the typical corner, printing its figures.
+- `make` builds the sequencer and the drawn layouts, simulates every bench at the typical corner and
+  the error bench with 5 mismatch samples (`make SAMPLES=N` for more), prints the figures, and fails
+  when signoff does.
 - `make check` runs the CI check: it draws the layouts, runs the sequencer test and the known-answer
   tests of the benches' measurements, then `signoff run` on every configuration in signoff/
   (eskora, ota and rfilt), each run whole even when an earlier one fails.
@@ -150,7 +158,29 @@ ties within 20 um of every N+ area, LU.b, and the spacing beside wide lines). Th
 signoff's DRC runs the kit's full deck, which holds both rules, and the project writes no check that
 signoff makes.
 
-The whole check (`bash .ci/run` in a fresh clone with an empty HOME) took 52 min 40 s of wall time
-on 8 cores, 388 CPU-minutes, against an aim of 30 minutes: 48 min for the rows of signoff/eskora.toml,
-most of it the 300 mismatch runs of the error row (30 samples, five corners, both ranges), and 4 min
-for the planted faults.
+The whole check (`bash .ci/run` in a fresh clone with an empty HOME, run "check") took 29 min 26 s
+of wall time on 8 cores and 12,651 CPU-seconds (GNU time), against an aim of 30 minutes on 8 cores,
+about 14,000 CPU-seconds. The check before the filter's mirrors were redrawn (run "baseline", commit
+296a11d) took 50 min 50 s and 20,561 CPU-seconds. The seconds of each bench below are the times of its
+runs in signoff's run folders, summed; each run is one single-threaded ngspice process, so they stand
+close to its CPU-seconds.
+
+| Bench of signoff/eskora.toml | Runs | Seconds, "baseline" | Seconds, "check" | Per run, "check" |
+|---|---|---|---|---|
+| error (30 samples, five corners, both ranges) | 300 | 6,862 | 4,328 | 14 |
+| startup | 10 | 5,077 | 2,324 | 232 |
+| func | 10 | 1,914 | 1,080 | 108 |
+| loop | 60 | 1,482 | 755 | 13 |
+| limit | 10 | 1,717 | 738 | 74 |
+| step | 20 | 1,087 | 599 | 30 |
+| recovery | 10 | 775 | 470 | 47 |
+| planted faults | 7 | | 433 | |
+| short | 10 | 543 | 371 | 37 |
+| loadreg | 20 | 609 | 361 | 18 |
+| filter | 35 | 585 | 308 | 9 |
+| the rest (bias, psrr, noise, dropout, iq) | 22 | | 368 | |
+
+Most of the cut came from the extracted filter, whose 507 devices became 171 (doc/failures.rst,
+extracted filter too slow to simulate). What is left: the start-up row still simulates a second copy
+of the whole circuit beside the first for its final value, and the error row's 300 runs each pay for
+a power-up transient. signoff/ota.toml and signoff/rfilt.toml took about 10 minutes of CPU together.
