@@ -284,3 +284,26 @@ deviation was 0.168% there and is 0.212% now, with means of +0.020% and +0.065%.
 variances, 1.59, lies under 1.86, the 5% point for 29 and 29 degrees of freedom, and the shift of the
 mean is 1.3 times its standard error, so these runs do not separate a change of the circuit from a
 new draw. Only that one condition was run on both circuits.
+
+Output trim by tap trees too slow to simulate
+---------------------------------------------
+The trim of the plan was drawn up as a schematic: a fine section of 64 rppd segments around each tap
+(l = 3 um, 12.8 and 17.7 um wide, about 66 and 48 ohm), a binary tree of 126 sg13_hv_nmos 4u/0.45u
+switches for each range, and twelve more upshift latches. Code 0 held the loadreg figures at tt within
+0.004% of the untrimmed circuit. With one unit for each fixed section, the 2.5 V tap at code 0 drifted
+0.06% from -40 to 125 C, because the fine section above it has 8% heads (-950 ppm/K) against 0.2% in
+the long units; splitting the fixed sections into 7, 1 and 12 units spreads the heads with the
+resistance and left 0.014% (fbdiv alone, tt, -40 to 125 C).
+
+The regulator went from 358 to 754 MOS instances, and its simulation grew far more than that. The
+first 25 us of the power-up took 2.4 s of analysis against 0.45 s (matrix load 2.7 against 1.05 s,
+factorisation 0.63 against 0.13 s, loadreg deck at tt), and the power-up continuation's first try
+stopped with a time step too small at the enable edge (26.4 us) or the bypass edge (150.4 us) in most
+runs. It passed with either the latches or the tree switches replaced by resistors, so neither alone
+is the cause. A current tolerance of 1e-12 A in the power-up transient, in place of the decks' 1e-14,
+mended three of four runs; KLU passed one run and stalled for over 15 minutes on others. An error run
+with the successive-approximation search (nine operating points) took about 60 CPU-seconds at tt
+against 14 before, and the search ended where expected (+0.152% untrimmed, code -1, +0.050% after).
+Scaled over every bench, the check would take about 36,000 CPU-seconds against 12,651, well past its
+30 minutes. The trim is not part of the circuit until a cheaper tree or a cheaper way to simulate it
+is found, and it stays open in signoff/pending.
