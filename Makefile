@@ -31,12 +31,12 @@ $(BUILD)/rtl/eskora_seq.vvp: rtl/eskora_seq.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
-# the deck reads the compiled model through $ROOT, which is filled in here
+# the deck copies the compiled model from $ROOT, which is filled in here
 seq-sim: $(BUILD)/rtl/eskora_seq.vvp tests/seq/seq.sp
 	$(call require,$(NGSPICE))
 	@mkdir -p $(BUILD)/seq
 	sed 's|\$$ROOT|$(ROOT)|g' tests/seq/seq.sp > $(BUILD)/seq/seq.sp
-	cd $(BUILD)/seq && $(NGSPICE) -b seq.sp > seq.log 2>&1 || { cat seq.log; exit 1; }
+	cd $(BUILD)/seq && timeout 600 $(NGSPICE) -b seq.sp > seq.log 2>&1 || { cat seq.log; echo "seq-sim failed or took more than 600 s" >&2; exit 1; }
 	@grep -E '^(fail:|[a-z_]+ = )' $(BUILD)/seq/seq.log
 	@grep -qx 'seq_failures = 0' $(BUILD)/seq/seq.log || { echo "seq-sim failed, see $(BUILD)/seq/seq.log" >&2; exit 1; }
 

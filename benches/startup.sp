@@ -20,7 +20,7 @@ ren en_source en 1k
 vrange range_source 0 {dvdd*range}
 rrange range_source range 1k
 
-.model sequencer d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/eskora_seq.vvp"]
+.model sequencer d_cosim simulation="ivlng" delay=100p sim_args=["eskora_seq.vvp"]
 .model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=1n t_fall=1n
 ain [clk en rdy] [clk_logic en_logic rdy_logic] to_logic
@@ -51,6 +51,9 @@ cout_final vout_final esr_final 1u
 resr_final esr_final 0 10m
 
 .control
+* ngspice lowercases the netlist, so the compiled sequencer is read from the run folder by a
+* name without capitals; Icarus opens it at the first analysis
+shell cp $ROOT/build/rtl/eskora_seq.vvp .
 * at ss_hot a step that ngspice took back after an Icarus event stopped the run (time reversal);
 * with the tighter tolerance it ran through
 option reltol=1e-4

@@ -34,7 +34,7 @@ crdy rdy 0 2f
 
 * both input thresholds sit at half swing, because an edge that passes through the
 * unknown state reaches Icarus as an extra posedge and doubles the count
-.model seq d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/eskora_seq.vvp"]
+.model seq d_cosim simulation="ivlng" delay=100p sim_args=["eskora_seq.vvp"]
 .model inbuf adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=50p fall_delay=50p
 .model outbuf dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p
 ain [clk en rdy] [clk_d en_d rdy_d] inbuf
@@ -45,6 +45,9 @@ cbyp byp 0 10f
 .save v(byp)
 
 .control
+* ngspice lowercases the netlist, so the compiled sequencer is read from the run folder by a
+* name without capitals; Icarus opens it at the first analysis
+shell cp $ROOT/build/rtl/eskora_seq.vvp .
 tran 0.1u $&t_end
 let half = dvdd / 2
 let failures = 0
