@@ -307,3 +307,11 @@ against 14 before, and the search ended where expected (+0.152% untrimmed, code 
 Scaled over every bench, the check would take about 36,000 CPU-seconds against 12,651, well past its
 30 minutes. The trim is not part of the circuit until a cheaper tree or a cheaper way to simulate it
 is found, and it stays open in signoff/pending.
+
+Sequencer decks in a folder with capitals
+-----------------------------------------
+A clone in a folder whose name held a capital letter hung in seq-sim: ngspice lowercases the netlist,
+so the d_cosim model's path to the compiled sequencer no longer named a file, and the co-simulation
+waited without using the processor instead of failing. func and startup read the sequencer the same
+way. The three decks now copy eskora_seq.vvp into their run folder from the control section and
+name it without a path (Icarus opens it at the first analysis), and seq-sim fails after 600 s.
