@@ -9,7 +9,7 @@ NGSPICE ?= ngspice
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 
-TYPICAL := func loadreg dropout loop startup psrr noise iq step limit short bias filter recovery
+TYPICAL := func loadreg dropout loop startup psrr noise iq step limit short bias filter recovery trim
 # the error deck loads the statistical models, which signoff runs only with samples
 SAMPLES ?= 5
 
@@ -72,6 +72,7 @@ measure:
 	$(call require,$(NGSPICE))
 	tclsh tests/measure.tcl
 	tclsh tests/model_fit_test.tcl
+	tclsh tests/trim_next_test.tcl
 	tclsh flow/test.tcl
 
 # the design review's runs that no row holds, recorded in doc/review_runs.txt

@@ -5,6 +5,7 @@ Eskora quiescent current at no load
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 dvdd=1.2 range=0
+.include trim_pins.spice
 
 * power-up, then the current at rest with the bypass open
 vin vin 0 pwl(0 0 20u {vdd})
@@ -18,7 +19,8 @@ rrange range_source range 1k
 vbyp byp_source 0 pwl(0 {dvdd} 150u {dvdd} 151u 0)
 rbyp byp_source byp 1k
 
-xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
+xdut vin 0 vout vout vref dvdd en range byp rdy
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 eskora_ldo
 crdy rdy 0 5f
 cout vout esr 1u
 resr esr 0 10m

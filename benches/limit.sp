@@ -5,6 +5,7 @@ Eskora current limit, load swept down to a short, and ripple into 10 ohm
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 dvdd=1.2 range=0
+.include trim_pins.spice
 .option abstol=1e-14
 .csparam vin_level={vdd} en_level={dvdd}
 
@@ -20,7 +21,8 @@ rrange range_source range 1k
 vbyp byp_source 0 dc 0 pwl(0 {dvdd} 150u {dvdd} 151u 0)
 rbyp byp_source byp 1k
 
-xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
+xdut vin 0 vout vout vref dvdd en range byp rdy
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 eskora_ldo
 crdy rdy 0 5f
 vonset onset_level 0 {0.95*(1.8+0.7*range)}
 vload vout load 0

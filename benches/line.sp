@@ -5,6 +5,7 @@ Eskora line step, 2.9 to 3.6 V in 1 us at 20 mA
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 dvdd=1.2 range=0 iload=20m
+.include trim_pins.spice
 
 * a power-up at 2.9 V with the bypass closed for 150 us, then the input step at 270 us and back at 320 us
 vin vin 0 pwl(0 0 20u 2.9 270u 2.9 271u 3.6 320u 3.6 321u 2.9)
@@ -18,7 +19,8 @@ rrange range_source range 1k
 vbyp byp_source 0 pwl(0 {dvdd} 150u {dvdd} 151u 0)
 rbyp byp_source byp 1k
 
-xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
+xdut vin 0 vout vout vref dvdd en range byp rdy
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 eskora_ldo
 crdy rdy 0 5f
 iload vout 0 pwl(0 0 100u 0 110u {iload})
 cout vout esr 1u

@@ -5,6 +5,7 @@ Eskora loop gain, broken between the output and the divider top
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 dvdd=1.2 range=0 iload=20m esr=10m
+.include trim_pins.spice
 .option abstol=1e-14
 
 * the pwl shapes are a power-up for the settling transient; op, ac and noise use the dc values
@@ -21,7 +22,8 @@ rbyp byp_source byp 1k
 
 * the divider input is 100 kohm against the output's few ohms, so a series source reads the loop
 vinject vsense vout dc 0 ac 1
-xdut vin 0 vout vsense vref dvdd en range byp rdy eskora_ldo
+xdut vin 0 vout vsense vref dvdd en range byp rdy
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 eskora_ldo
 crdy rdy 0 5f
 iload vout 0 dc {iload} pwl(0 0 100u 0 110u {iload})
 cout vout esr_node 1u

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Model bench: fits the real-number model from block simulations at the corner in SIGNOFF_*, runs
-# it, and compares its output with the whole regulator on transistors across load on both ranges.
+# it, and compares its output with the whole regulator on transistors across load on both ranges
+# and at the end trims.
 
 set root [pwd]
 source [file join $root benches model_fit.tcl]
@@ -10,7 +11,7 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_DVDD} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set; the bench runs under signoff"
     }
@@ -21,6 +22,7 @@ foreach tool {ngspice iverilog vvp} {
     }
 }
 set vdd $env(SIGNOFF_VDD)
+set dvdd $env(SIGNOFF_DVDD)
 set work $env(SIGNOFF_DIR)
 set loads {0 5e-3 10e-3 15e-3 20e-3}
 set nominal {0 1.8 1 2.5}
@@ -61,28 +63,51 @@ venb enb_source 0 0
 renb enb_source enb_h 1k
 xbias vin 0 en_h enb_h rdy_h iota ifilt ilimb bias"
 
-# divider: tap ratio and resistance on each range
+# divider at a few dac codes on each range, the switch gates at VIN
+set divider_codes {1 32 63 95 127}
+set sources {}
+set pins {}
+set inverse_pins {}
+foreach bit {0 1 2 3 4 5 6} level [dac_levels 63 $vdd] {
+    append sources "vtrim$bit trim$bit 0 $level\nvtrimb$bit trimb$bit 0 [expr {$vdd - $level}]\n"
+    lappend pins trim$bit
+    lappend inverse_pins trimb$bit
+}
+set control {}
+foreach {name vout select} [list 18 1.8 0 25 2.5 $vdd] {
+    append control "alter vout dc=$vout\nalter vselect dc=$select\n"
+    append control "alter vselectb dc=[expr {$vdd - $select}]\n"
+    foreach code $divider_codes {
+        foreach bit {0 1 2 3 4 5 6} level [dac_levels $code $vdd] {
+            append control "alter vtrim$bit dc=$level\nalter vtrimb$bit dc=[expr {$vdd - $level}]\n"
+        }
+        append control "op\nlet current_${name}_$code = -i(vout)\nlet fb_${name}_$code = v(fb)\n"
+        append control "let foot_${name}_$code = v(xdiv.foot)\n"
+        append control "print current_${name}_$code fb_${name}_$code foot_${name}_$code\n"
+    }
+}
 set log [simulate divider "
 vout vout 0 1.8
 vselect r25 0 0
 vselectb r25b 0 $vdd
-xdiv vout 0 fb r25 r25b fbdiv
+$sources
+xdiv vout 0 fb r25 r25b $pins $inverse_pins fbdiv
 .control
-op
-let beta_18 = v(fb)/1.8
-let r_divider = -1.8/i(vout)
-print beta_18 r_divider
-alter vout dc=2.5
-alter vselect dc=$vdd
-alter vselectb dc=0
-op
-let beta_25 = v(fb)/2.5
-print beta_25
+$control
 .endc"]
 set found [figures $log]
-set beta_18 [figure $found beta_18]
-set beta_25 [figure $found beta_25]
-set r_divider [figure $found r_divider]
+foreach {name vout} {18 1.8 25 2.5} {
+    set points_$name {}
+    foreach code $divider_codes {
+        set point [list $code $vout]
+        foreach quantity {current fb foot} {
+            lappend point [figure $found ${quantity}_${name}_$code]
+        }
+        lappend points_$name $point
+    }
+}
+lassign [fit_divider $points_18 $points_25] r_above_18 r_above_25 r_string r_foot_fixed r_foot_lsb
+set r_divider [expr {$r_string + $r_foot_fixed + 63 * $r_foot_lsb}]
 
 # the current that ilim's sense level shift takes from VOUT, with its bias from the bias block
 set log [simulate sense "
@@ -237,29 +262,50 @@ set v_offset [figure $found v_offset]
 set r_filter [figure $found r_filter]
 set c_filter [figure $found c_filter]
 
-# the whole regulator on transistors, each range from a power-up and one load sweep
+# the whole regulator on transistors, each range from a power-up at dac code 63 and one load
+# sweep, then at 1 mA at the range's end trims
 set top [open [file join $root ip eskora_ldo.spice]]
 set text [read $top]
 close $top
 if {![regexp {(?s)\.subckt eskora_ldo .*?\.ends eskora_ldo} $text toplevel]} {
     fail "ip/eskora_ldo.spice has no subcircuit eskora_ldo"
 }
+set file [open [file join $root benches trim_pins.spice]]
+set trim_pins [read $file]
+close $file
+set end_trims {-32 31}
 set transistor {}
+set transistor_trimmed {}
 foreach {range vout} $nominal {
-    simulate regulator$range "
+    set trimmed {}
+    foreach trim $end_trims {
+        set code [dac_code $range $trim]
+        append trimmed "    alter vcode dc=$code
+    dc iload 0 1m 0.25m
+    if vecmax(abs(v(xdut.reff) - v(vref))) gt 1e-4
+      echo \"settle: REFF is more than 0.1 mV from VREF at dac code $code\"
+    else
+      let vout_code_$code = v(vout)\[4\]
+      print vout_code_$code
+    end
+"
+    }
+    set log [simulate regulator$range "
 $toplevel
 .option abstol=1e-14
+.param range=$range
+$trim_pins
 vin vin 0 dc $vdd pwl(0 0 20u $vdd)
-vdvdd dvdd 0 1.2
+vdvdd dvdd 0 $dvdd
 vref vref_source 0 1.2
 rref vref_source vref 10k
-ven en_source 0 dc 1.2 pwl(0 0 25u 0 30u 1.2)
+ven en_source 0 dc $dvdd pwl(0 0 25u 0 30u $dvdd)
 ren en_source en 1k
-vrange range_source 0 [expr {1.2 * $range}]
+vrange range_source 0 [expr {$dvdd * $range}]
 rrange range_source range 1k
-vbyp byp_source 0 dc 0 pwl(0 1.2 150u 1.2 151u 0)
+vbyp byp_source 0 dc 0 pwl(0 $dvdd 150u $dvdd 151u 0)
 rbyp byp_source byp 1k
-xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
+xdut vin 0 vout vout vref dvdd en range byp rdy trim0 trim1 trim2 trim3 trim4 trim5 trim6 eskora_ldo
 crdy rdy 0 5f
 iload vout 0 dc 0
 cout vout esr 1u
@@ -273,13 +319,17 @@ if \$?settled
     * small steps, because a 5 mA step let the continuation jump to a second solution at ff_hot
     dc iload 0 20m 0.25m
     wrdata regulator.txt v(vout)
-  end
+    * each end code starts afresh from the nodesets at no load and continues to 1 mA, because a
+    * fresh start at 1 mA went to a second solution at code 95; the default tolerances leave REFF
+    * off its true value
+    option reltol=1e-6 vntol=1e-9
+$trimmed  end
 else
   set settled
   shell sh $root/benches/settle.sh 350u 5u 1u
   source settled.sp
 end
-.endc"
+.endc"]
     set path [file join $work regulator$range regulator.txt]
     if {![file exists $path]} {
         fail "the transistor sweep of range $range gave no output, see [file join $work regulator$range run.log]"
@@ -293,13 +343,21 @@ end
     foreach load $loads {
         lappend transistor [interpolate $rows $load]
     }
+    set found [figures $log]
+    foreach trim $end_trims {
+        set code [dac_code $range $trim]
+        if {[catch {figure $found vout_code_$code} value]} {
+            fail "the transistors gave no solution at dac code $code, see [file join $work regulator$range run.log]"
+        }
+        lappend transistor_trimmed $value
+    }
 }
 
 # the model with the fitted parameters
-set parameters [list VDD $vdd BETA_18 $beta_18 BETA_25 $beta_25 R_DIVIDER $r_divider \
-    I_SENSE_SHIFT $i_shift GATE_0 $gate_0 GAIN $gain VSG_0 $vsg_0 VSG_SQRT $vsg_sqrt \
-    VSG_LINEAR $vsg_linear R_ON $r_on R_FILTER $r_filter C_FILTER $c_filter V_INJECT $v_inject \
-    V_OFFSET $v_offset]
+set parameters [list VDD $vdd R_ABOVE_18 $r_above_18 R_ABOVE_25 $r_above_25 R_STRING $r_string \
+    R_FOOT_FIXED $r_foot_fixed R_FOOT_LSB $r_foot_lsb I_SENSE_SHIFT $i_shift GATE_0 $gate_0 \
+    GAIN $gain VSG_0 $vsg_0 VSG_SQRT $vsg_sqrt VSG_LINEAR $vsg_linear R_ON $r_on \
+    R_FILTER $r_filter C_FILTER $c_filter V_INJECT $v_inject V_OFFSET $v_offset]
 set options {}
 foreach {name value} $parameters {
     puts "fit $name $value"
@@ -315,9 +373,16 @@ if {[catch {exec vvp -n $compiled +record=$prefix 2>@1} log]} {
     fail "the model run failed: $log"
 }
 set model {}
+set model_trimmed {}
 foreach line [split $log \n] {
     if {[regexp {^model range \d load \S+ vout = (\S+)$} $line -> value]} {
         lappend model $value
+    } elseif {[regexp {^model range (\d) trim (\S+) code (\d+) vout = (\S+)$} $line \
+            -> range trim code value]} {
+        if {$code != [dac_code $range $trim]} {
+            fail "the sequencer gave dac code $code for trim $trim on range $range, not [dac_code $range $trim]"
+        }
+        lappend model_trimmed $value
     }
 }
 
@@ -326,6 +391,15 @@ foreach value $model reference $transistor {
     puts "point: model $value transistors $reference"
 }
 puts "err_mv = [expr {$worst * 1000.0}]"
+
+if {[catch {worst_difference $model_trimmed $transistor_trimmed} result]} {
+    fail "the end trims: $result"
+}
+lassign $result worst where
+foreach value $model_trimmed reference $transistor_trimmed {
+    puts "end trim point: model $value transistors $reference"
+}
+puts "trim_agreement_mv = [expr {$worst * 1000.0}]"
 
 # the model's start-up records, too long for the transistors: the step that the bypass leaves on
 # VOUT as it opens, and the time from the opening until VOUT stays within 10 uV of its final value

@@ -214,3 +214,73 @@ proc settling {rows band} {
     }
     return [list $step [expr {$last - $start}]]
 }
+
+# dac code of a trim from -32 to 31, as the sequencer maps it: 63 - 2 trim on the 1.8 V range
+# (range 0), 63 - trim on the 2.5 V range (range 1)
+proc dac_code {range trim} {
+    if {![string is integer -strict $trim] || $trim < -32 || $trim > 31} {
+        error "a trim is an integer from -32 to 31, given '$trim'"
+    }
+    switch -- $range {
+        0 {return [expr {63 - 2 * $trim}]}
+        1 {return [expr {63 - $trim}]}
+        default {error "the range is 0 or 1, given '$range'"}
+    }
+}
+
+# levels of the seven dac bits, lsb first: high for a 1, 0 for a 0
+proc dac_levels {code high} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 127} {
+        error "a dac code is an integer from 0 to 127, given '$code'"
+    }
+    if {![string is double -strict $high]} {
+        error "the high level is no number: '$high'"
+    }
+    set levels {}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lappend levels [expr {($code >> $bit) & 1 ? $high : 0}]
+    }
+    return $levels
+}
+
+# Divider resistances from block simulations at a few dac codes on each range. A point is
+# {code vout current fb foot}, with the current drawn from VOUT and the voltages at FB and at the
+# foot of the string. The resistance above each tap and the string's are the means over the points,
+# and the foot's is fitted as a line in the code. Returns {above_18 above_25 string fixed lsb}.
+proc fit_divider {points_18 points_25} {
+    set codes {}
+    set feet {}
+    set strings {}
+    set above {}
+    foreach name {1.8 2.5} points [list $points_18 $points_25] {
+        if {[llength $points] == 0} {
+            error "no divider points on the $name V range"
+        }
+        set sum 0.0
+        foreach point $points {
+            if {[llength $point] != 5} {
+                error "a divider point needs code, vout, current, fb and foot: '$point'"
+            }
+            foreach value $point {
+                if {![string is double -strict $value]} {
+                    error "a divider value is no number: '$point'"
+                }
+            }
+            lassign $point code vout current fb foot
+            if {$current <= 0} {
+                error "a divider point draws no current from VOUT: '$point'"
+            }
+            set sum [expr {$sum + ($vout - $fb) / $current}]
+            lappend strings [expr {($vout - $foot) / $current}]
+            lappend codes $code
+            lappend feet [expr {$foot / $current}]
+        }
+        lappend above [expr {$sum / [llength $points]}]
+    }
+    set sum 0.0
+    foreach value $strings {
+        set sum [expr {$sum + $value}]
+    }
+    lassign [fit_line $codes $feet] fixed lsb
+    return [list {*}$above [expr {$sum / [llength $strings]}] $fixed $lsb]
+}

@@ -2,12 +2,14 @@
 
 // Runs the model, with the sequencer on a 1 MHz clock, through a start-up at 1 mA on each range
 // and records VOUT until the filter has settled; then steps it through the loads of the comparison
-// and prints VOUT at each.
+// and prints VOUT at each, and at 1 mA at the two end trims of the range.
 module model_tb;
     parameter real VDD = 3.3;
-    parameter real BETA_18 = 0.6667;
-    parameter real BETA_25 = 0.48;
-    parameter real R_DIVIDER = 100.0e3;
+    parameter real R_ABOVE_18 = 33.33e3;
+    parameter real R_ABOVE_25 = 52.00e3;
+    parameter real R_STRING = 93.34e3;
+    parameter real R_FOOT_FIXED = 48.0;
+    parameter real R_FOOT_LSB = 105.0;
     parameter real I_SENSE_SHIFT = 1.0e-6;
     parameter real GATE_0 = 2.0;
     parameter real GAIN = 40.0;
@@ -26,23 +28,27 @@ module model_tb;
     real vout, iq;
     logic enable = 1'b0, range_25 = 1'b0, clk = 1'b0;
     logic ready;
-    wire [0:0] bypass;
+    logic [5:0] trim_18 = 6'd0, trim_25 = 6'd0;
+    wire [7:0] sequenced;
+    wire bypass = sequenced[7];
+    int end_trims[2] = '{-32, 31};
     string prefix;
     int file;
 
     eskora_seq sequencer (
-        .CTRL({clk, enable, ready}),
-        .BYP(bypass)
+        .CTRL({clk, enable, ready, range_25, trim_18, trim_25}),
+        .OUT(sequenced)
     );
 
     eskora_ldo_model #(
-        .BETA_18(BETA_18), .BETA_25(BETA_25), .R_DIVIDER(R_DIVIDER), .I_SENSE_SHIFT(I_SENSE_SHIFT),
+        .R_ABOVE_18(R_ABOVE_18), .R_ABOVE_25(R_ABOVE_25), .R_STRING(R_STRING),
+        .R_FOOT_FIXED(R_FOOT_FIXED), .R_FOOT_LSB(R_FOOT_LSB), .I_SENSE_SHIFT(I_SENSE_SHIFT),
         .GATE_0(GATE_0), .GAIN(GAIN), .VSG_0(VSG_0), .VSG_SQRT(VSG_SQRT), .VSG_LINEAR(VSG_LINEAR),
         .R_ON(R_ON), .R_FILTER(R_FILTER), .C_FILTER(C_FILTER), .V_INJECT(V_INJECT),
         .V_OFFSET(V_OFFSET)
     ) model (
-        .VIN(vin), .VREF(vref), .ILOAD(iload), .EN(enable), .RANGE(range_25), .BYP(bypass[0]),
-        .VOUT(vout), .IQ(iq), .RDY(ready)
+        .VIN(vin), .VREF(vref), .ILOAD(iload), .EN(enable), .RANGE(range_25), .BYP(bypass),
+        .TRIM(sequenced[6:0]), .VOUT(vout), .IQ(iq), .RDY(ready)
     );
 
     // posedges at 750 ns + k us, clear of the model's 100 ns steps
@@ -67,7 +73,7 @@ module model_tb;
             end
             // time after enable in s, VOUT, and BYP
             for (int k = 0; k <= int'(RECORD_MS * 1.0e3 / SAMPLE_US); k++) begin
-                $fwrite(file, "%.6e %.9f %0d\n", k * SAMPLE_US * 1.0e-6, vout, bypass[0]);
+                $fwrite(file, "%.6e %.9f %0d\n", k * SAMPLE_US * 1.0e-6, vout, bypass);
                 #(SAMPLE_US * 1.0e3);
             end
             $fclose(file);
@@ -76,6 +82,18 @@ module model_tb;
                 #1000 $display("model range %0d load %0.3f vout = %.6f", r, iload, vout);
             end
             iload = 1.0e-3;
+
+            // end trims, through the sequencer's map to the dac code
+            foreach (end_trims[k]) begin
+                if (r == 0)
+                    trim_18 = end_trims[k];
+                else
+                    trim_25 = end_trims[k];
+                #1000 $display("model range %0d trim %0d code %0d vout = %.6f", r, end_trims[k],
+                               sequenced[6:0], vout);
+            end
+            trim_18 = 6'd0;
+            trim_25 = 6'd0;
         end
         $finish;
     end

@@ -5,6 +5,7 @@ Eskora supply rejection, 1.8 V range at 20 mA
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 dvdd=1.2 range=0 iload=20m
+.include trim_pins.spice
 .option abstol=1e-14
 
 * the pwl shapes are a power-up for the settling transient; op, ac and noise use the dc values
@@ -19,7 +20,8 @@ rrange range_source range 1k
 vbyp byp_source 0 dc 0 pwl(0 {dvdd} 150u {dvdd} 151u 0)
 rbyp byp_source byp 1k
 
-xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
+xdut vin 0 vout vout vref dvdd en range byp rdy
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 eskora_ldo
 crdy rdy 0 5f
 iload vout 0 dc {iload} pwl(0 0 100u 0 110u {iload})
 cout vout esr 1u

@@ -5,6 +5,7 @@ Eskora recovery from dropout, VIN 2.4 V back to its corner value in 1 us at 20 m
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 dvdd=1.2 range=1 iload=20m vlow=2.4
+.include trim_pins.spice
 
 * a power-up with the bypass closed for 150 us; VIN falls to vlow in 10 us at 270 us, which puts the
 * 2.5 V range in dropout at every corner, and comes back in 1 us at 380 us
@@ -19,7 +20,8 @@ rrange range_source range 1k
 vbyp byp_source 0 pwl(0 {dvdd} 150u {dvdd} 151u 0)
 rbyp byp_source byp 1k
 
-xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
+xdut vin 0 vout vout vref dvdd en range byp rdy
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 eskora_ldo
 crdy rdy 0 5f
 iload vout 0 pwl(0 0 100u 0 110u {iload})
 cout vout esr 1u

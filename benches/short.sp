@@ -5,6 +5,7 @@ Eskora output shorted through 0.1 ohm in 1 us from a 20 mA load
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 dvdd=1.2 range=0 iload=20m
+.include trim_pins.spice
 .param t_short=300u
 .csparam t_short={t_short}
 
@@ -20,7 +21,8 @@ rrange range_source range 1k
 vbyp byp_source 0 pwl(0 {dvdd} 150u {dvdd} 151u 0)
 rbyp byp_source byp 1k
 
-xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
+xdut vin 0 vout vout vref dvdd en range byp rdy
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 eskora_ldo
 crdy rdy 0 5f
 rload out 0 {(1.8+0.7*range)/iload}
 cout out esr 1u

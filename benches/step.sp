@@ -5,6 +5,7 @@ Eskora load step, 1 to 20 mA in 1 us
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 dvdd=1.2 range=0 esr=10m
+.include trim_pins.spice
 
 * a power-up with the bypass closed for 150 us, then the load step at 270 us, in one transient
 vin vin 0 pwl(0 0 20u {vdd})
@@ -18,7 +19,8 @@ rrange range_source range 1k
 vbyp byp_source 0 pwl(0 {dvdd} 150u {dvdd} 151u 0)
 rbyp byp_source byp 1k
 
-xdut vin 0 vout vout vref dvdd en range byp rdy eskora_ldo
+xdut vin 0 vout vout vref dvdd en range byp rdy
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 eskora_ldo
 crdy rdy 0 5f
 iload vout 0 pwl(0 0 100u 0 110u 1m 270u 1m 271u 20m)
 cout vout esr 1u

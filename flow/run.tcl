@@ -94,7 +94,7 @@ proc run_flow {work config log} {
     }
 }
 
-# CTS names its buffers after the clock net CTRL[2]. write_spef escapes the brackets in
+# CTS names its buffers after the clock net CTRL[15]. write_spef escapes the brackets in
 # those instance names and read_spef then misses them, so they are renamed before extraction.
 set sta_script {
     read_liberty $liberty

@@ -1,9 +1,20 @@
 .subckt lvlshift VIN GND DVDD EN RANGE BYP RDY_H EN_H ENB_H R25_H R25B_H BYP_H BYPB_H RDY
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM0_H TRIM1_H TRIM2_H TRIM3_H TRIM4_H TRIM5_H TRIM6_H
++ TRIM0B_H TRIM1B_H TRIM2B_H TRIM3B_H TRIM4B_H TRIM5B_H TRIM6B_H
 
 * up shifters
 xen EN EN_H ENB_H VIN GND DVDD upshift
 xrange RANGE R25_H R25B_H VIN GND DVDD upshift
 xbyp BYP BYP_H BYPB_H VIN GND DVDD upshift
+
+* trim dac latches
+xtrim0 TRIM0 TRIM0_H TRIM0B_H VIN GND DVDD dacbit
+xtrim1 TRIM1 TRIM1_H TRIM1B_H VIN GND DVDD dacbit
+xtrim2 TRIM2 TRIM2_H TRIM2B_H VIN GND DVDD dacbit
+xtrim3 TRIM3 TRIM3_H TRIM3B_H VIN GND DVDD dacbit
+xtrim4 TRIM4 TRIM4_H TRIM4B_H VIN GND DVDD dacbit
+xtrim5 TRIM5 TRIM5_H TRIM5B_H VIN GND DVDD dacbit
+xtrim6 TRIM6 TRIM6_H TRIM6B_H VIN GND DVDD dacbit
 
 * rdy down shifter
 xn1 rdyb RDY_H GND GND sg13_hv_nmos w=0.6u l=0.45u ng=1 ; light load on RDY_H
@@ -48,3 +59,23 @@ cw_b b GND 2f
 cw_out OUT GND 3f
 cw_outb OUTB GND 3f
 .ends upshift
+
+.subckt dacbit IN OUT OUTB VIN GND DVDD
+* the latch nodes drive the dac switches' gates directly: the code is static, and the regulator is
+* disabled while dvdd is absent, so the latch may wake in either state
+
+* input inverter
+xn1 inb IN GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ; as in upshift
+xp1 inb IN DVDD DVDD sg13_hv_pmos w=3u l=0.4u ng=1
+
+* latch
+xna OUTB IN GND GND sg13_hv_nmos w=6u l=0.45u ng=2 ; over 20 times xpa at every corner
+xnb OUT inb GND GND sg13_hv_nmos w=6u l=0.45u ng=2 ; same as xna
+xpa OUTB OUT VIN VIN sg13_hv_pmos w=0.3u l=3u ng=1 ; weak, so the dvdd-driven pull-down wins; 0.5 pF of switch gate rises in about 0.2 us
+xpb OUT OUTB VIN VIN sg13_hv_pmos w=0.3u l=3u ng=1 ; same as xpa
+
+* wire estimates
+cw_inb inb GND 1f
+cw_out OUT GND 5f
+cw_outb OUTB GND 5f
+.ends dacbit

@@ -3,9 +3,11 @@
 // Real-number model of the Eskora regulator. The model bench fits its parameters from block
 // simulations at one corner and passes them in; the defaults are round typical values.
 module eskora_ldo_model #(
-    parameter real BETA_18 = 0.6667,      // divider tap ratio FB/VOUT, 1.8 V range
-    parameter real BETA_25 = 0.4800,      // divider tap ratio FB/VOUT, 2.5 V range
-    parameter real R_DIVIDER = 100.0e3,   // divider resistance, VOUT to GND, ohm
+    parameter real R_ABOVE_18 = 33.33e3,  // VOUT to the 1.8 V tap, ohm
+    parameter real R_ABOVE_25 = 52.00e3,  // VOUT to the 2.5 V tap, ohm
+    parameter real R_STRING = 93.34e3,    // VOUT to the foot of the string, ohm
+    parameter real R_FOOT_FIXED = 48.0,   // foot to GND at dac code 0 (seven switches), ohm
+    parameter real R_FOOT_LSB = 105.0,    // foot resistance per dac code, ohm
     parameter real I_SENSE_SHIFT = 1.0e-6, // current that ilim's sense level shift takes from VOUT, A
     parameter real GATE_0 = 2.0,          // OTA and follower output with FB equal to REFF, V
     parameter real GAIN = 40.0,           // OTA and follower, dGATE/dFB, V/V
@@ -28,13 +30,14 @@ module eskora_ldo_model #(
     input  logic EN,
     input  logic RANGE,
     input  logic BYP,
+    input  logic [6:0] TRIM,              // dac code, 63 untrimmed
     output real  VOUT,
     output real  IQ,
     output logic RDY
 );
 
     real reff = 0.0;
-    real beta, vnominal, ipass, vsg, target, headroom;
+    real r_divider, beta, vnominal, ipass, vsg, target, headroom;
     logic bypass_was = 1'b0;
 
     assign RDY = EN && (VIN >= V_READY);
@@ -54,9 +57,10 @@ module eskora_ldo_model #(
     // closed loop: GATE must sit VSG below VIN for the pass current, and FB sits that far from REFF
     // divided by the gain; the divider and the sense level shift draw from VOUT as well
     always @* begin
-        beta = RANGE ? BETA_25 : BETA_18;
+        r_divider = R_STRING + R_FOOT_FIXED + R_FOOT_LSB * TRIM;
+        beta = 1.0 - (RANGE ? R_ABOVE_25 : R_ABOVE_18) / r_divider;
         vnominal = reff / beta;
-        ipass = (ILOAD > 0.0 ? ILOAD : 0.0) + vnominal / R_DIVIDER + I_SENSE_SHIFT;
+        ipass = (ILOAD > 0.0 ? ILOAD : 0.0) + vnominal / r_divider + I_SENSE_SHIFT;
         vsg = VSG_0 + VSG_SQRT * $sqrt(ipass) + VSG_LINEAR * ipass;
         target = (reff + (VIN - vsg - GATE_0) / GAIN) / beta;
         headroom = VIN - ipass * R_ON;

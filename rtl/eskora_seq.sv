@@ -4,12 +4,15 @@
 module eskora_seq #(
     parameter int COUNT = 160
 ) (
-    input  wire [2:0] CTRL,  // {CLK, EN, RDY}
-    output wire [0:0] BYP
+    input  wire [15:0] CTRL,  // {CLK, EN, RDY, RANGE, TRIM18[5:0], TRIM25[5:0]}
+    output wire [7:0]  OUT    // {BYP, TRIM[6:0]}
 );
 
-    wire clk = CTRL[2];
-    wire enable = CTRL[1] & CTRL[0];
+    wire clk = CTRL[15];
+    wire enable = CTRL[14] & CTRL[13];
+    wire range_25 = CTRL[12];
+    wire [5:0] trim_18 = CTRL[11:6];
+    wire [5:0] trim_25 = CTRL[5:0];
 
     localparam int WIDTH = $clog2(COUNT);
     localparam logic [WIDTH-1:0] LAST = WIDTH'(COUNT - 1);
@@ -34,6 +37,11 @@ module eskora_seq #(
     end
 
     // closes without a clock, opens on the registered count only
-    assign BYP[0] = enable & ~done;
+    assign OUT[7] = enable & ~done;
+
+    // dac code, 63 - 2 x TRIM18 or 63 - TRIM25
+    wire [6:0] code_18 = {trim_18[5], ~trim_18[4:0], 1'b1};
+    wire [6:0] code_25 = {trim_25[5], ~trim_25[5], ~trim_25[4:0]};
+    assign OUT[6:0] = range_25 ? code_25 : code_18;
 
 endmodule

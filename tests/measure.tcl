@@ -17,6 +17,26 @@ set cases {
     {loadreg  err_pct      output_plus_1pct  {range 0 iload 0}              1.0    0.01}
     {loadreg  err_pct      output_minus_1pct {range 1 iload 0}              -1.0   0.01}
     {error    err_pct      output_minus_1pct {range 0}                      -1.0   0.01}
+    {error    trimmed_code trim_linear       {range 0 e0 -1.234}            12     0.01}
+    {error    trimmed_err_pct trim_linear    {range 0 e0 -1.234}            -0.034 0.001}
+    {error    trimmed_code trim_linear       {range 1 e0 -1.276}            13     0.01}
+    {error    trimmed_err_pct trim_linear    {range 1 e0 -1.276}            0.024  0.001}
+    {error    trimmed_code trim_linear       {range 0 e0 -5}                31     0.01}
+    {error    trimmed_err_pct trim_linear    {range 0 e0 -5}                -1.9   0.001}
+    {error    trimmed_code trim_linear       {range 1 e0 5}                 -32    0.01}
+    {error    trimmed_err_pct trim_linear    {range 1 e0 5}                 1.8    0.001}
+    {error    trimmed_err_pct trim_linear    {range 0 e0 -1.234 vdd 2.9 line 0.1} -0.074 0.001}
+    {error    err_pct      trim_linear       {range 0 e0 -1.234 temp 125 tc 0.001} -1.136 0.001}
+    {error    trimmed_err_pct trim_linear    {range 0 e0 -1.234 temp 125 tc 0.001} 0.064 0.001}
+    {error    trimmed_err_pct trim_linear    {range 1 e0 -1.234 temp -40 tc -0.001} 0.033 0.001}
+    {error    err_pct      trim_reff_off_27c {range 0 temp 125 e0 -1}       -1.0   0.001}
+    {error    trimmed_err_pct trim_reff_off_27c {range 0 temp 125 e0 -1}    fails  {}}
+    {trim     trimmed_code trim_linear       {range 1 e0 -1.276}            13     0.01}
+    {trim     trim_step_min_pct trim_linear  {range 0 sweep 1 kink 0.03}    0.1    0.001}
+    {trim     trim_step_max_pct trim_linear  {range 0 sweep 1 kink 0.03}    0.13   0.001}
+    {trim     trim_step_min_pct trim_linear  {range 1 sweep 1 kink -0.03}   0.07   0.001}
+    {trim     trim_step_max_pct trim_linear  {range 1 sweep 1 kink -0.03}   0.1    0.001}
+    {trim     trim_step_min_pct trim_reff_off_code {range 0 sweep 1}        fails  {}}
     {dropout  dropout_mv   dropout_200mv     {}                             200.0  2.0}
     {dropout  dropout_mv   iq_100ua          {}                             fails  {}}
     {step     undershoot_mv step_1ohm        {range 0}                      19.0   0.2}
@@ -45,11 +65,17 @@ proc deck {root bench standin parameters} {
     foreach line [split $text \n] {
         if {[regexp {^\.include\s+\S*(eskora_ldo|bias)\.spice} $line]} {
             lappend lines ".include [file join $root tests cases $standin.spice]"
+        } elseif {[regexp {^\.include\s+(\S+)$} $line -> path] && [file pathtype $path] eq "relative"} {
+            lappend lines ".include [file normalize [file join $root $folder [file dirname $bench] $path]]"
         } elseif {[string first {$ROOT} $line] >= 0} {
             lappend lines [string map [list {$ROOT} $root] $line]
         } elseif {$line eq ".end"} {
+            # signoff gives every run a temperature
+            if {![dict exists $parameters temp]} {
+                lappend lines ".temp 27"
+            }
             foreach {name value} $parameters {
-                lappend lines ".param $name=$value"
+                lappend lines [expr {$name eq "temp" ? ".temp $value" : ".param $name=$value"}]
             }
             lappend lines .end
         } else {
@@ -94,6 +120,7 @@ foreach case $cases {
     lassign $case bench figure standin parameters expected tolerance
     incr number
     set folder [file join $work $number-[file tail $bench]-$standin]
+    file delete -force $folder
     file mkdir $folder
     file copy -force $kitinit [file join $folder .spiceinit]
     set path [file join $folder deck.sp]

@@ -77,6 +77,31 @@ check "settling to a wider band" [near $settle 0.03912 1e-4]
 set found [figures "beta_18 = 6.6e-01\nnoise line\nr_divider = 99136.2\nbad = abc"]
 check "printed values read" [expr {[near [figure $found beta_18] 0.66 1e-12] && [near [figure $found r_divider] 99136.2 1e-9]}]
 
+# trim to dac code on each range, and the bit levels, lsb first
+check "dac codes of the 1.8 V range" [expr {[dac_code 0 -32] == 127 && [dac_code 0 0] == 63 && [dac_code 0 31] == 1}]
+check "dac codes of the 2.5 V range" [expr {[dac_code 1 -32] == 95 && [dac_code 1 0] == 63 && [dac_code 1 31] == 32}]
+check "dac levels of code 1" [expr {[dac_levels 1 1.2] eq {1.2 0 0 0 0 0 0}}]
+check "dac levels of code 96" [expr {[dac_levels 96 1.2] eq {0 0 0 0 0 1.2 1.2}}]
+
+# a divider of 33.33, 18.67 and 41.34 kohm above a foot of 48 + 105 code ohm, at five codes
+proc divider_points {vout above} {
+    set points {}
+    foreach code {1 32 63 95 127} {
+        set foot [expr {48.0 + 105.0 * $code}]
+        set current [expr {$vout / (93340.0 + $foot)}]
+        lappend points [list $code $vout $current [expr {$vout - $current * $above}] \
+            [expr {$current * $foot}]]
+    }
+    return $points
+}
+set points_18 [divider_points 1.8 33330.0]
+set points_25 [divider_points 2.5 52000.0]
+lassign [fit_divider $points_18 $points_25] above_18 above_25 string fixed lsb
+check "divider taps" [expr {[near $above_18 33330 1e-6] && [near $above_25 52000 1e-6]}]
+check "divider string and foot" [expr {[near $string 93340 1e-6] && [near $fixed 48 1e-6] && [near $lsb 105 1e-9]}]
+lassign [fit_divider $points_25 $points_18] above_18 above_25
+check "divider taps follow their ranges" [expr {[near $above_18 52000 1e-6] && [near $above_25 33330 1e-6]}]
+
 # inputs that must fail
 check "a value that was not printed fails" [fails {figure $found bad}]
 check "a garbled wrdata line fails" [fails {columns "1.0 2.0\n1.5 x"}]
@@ -87,6 +112,17 @@ check "a root fit from two points fails" [fails {fit_root {1 2} {1 2}}]
 check "unequal lists fail" [fails {worst_difference {1 2} {1}}]
 check "an empty comparison fails" [fails {worst_difference {} {}}]
 check "a garbled value fails" [fails {worst_difference {1 x} {1 2}}]
+check "a trim beyond 31 fails" [fails {dac_code 0 32}]
+check "a trim below -32 fails" [fails {dac_code 1 -33}]
+check "a garbled trim fails" [fails {dac_code 0 x}]
+check "an unknown range fails" [fails {dac_code 2 0}]
+check "a dac code beyond 127 fails" [fails {dac_levels 128 1.2}]
+check "a garbled dac code fails" [fails {dac_levels 6.5 1.2}]
+check "a divider range without points fails" [fails {fit_divider $points_18 {}}]
+check "a divider point without its foot fails" [fails {fit_divider {{63 1.8 1.8e-5 1.2}} $points_25}]
+check "a garbled divider point fails" [fails {fit_divider $points_18 {{63 2.5 x 1.2 0.1}}}]
+check "a divider point without current fails" [fails {fit_divider $points_18 {{63 2.5 0 1.2 0.1}}}]
+check "a divider foot from a single code fails" [fails {fit_divider [lrange $points_18 0 0] [lrange $points_25 0 0]}]
 set closed {}
 foreach row [record 1 0.01] {
     lappend closed [lreplace $row 2 2 1]

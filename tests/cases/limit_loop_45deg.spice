@@ -3,6 +3,8 @@
 * an integrator leaking at 1 Hz whose 1.414 uS output sinks FBI, and the divider as 100 kohm at FB;
 * the loop gain crosses 1 at 100 kHz with 45.00 degrees of margin
 .subckt lvlshift VIN GND DVDD EN RANGE BYP RDY_H EN_H ENB_H R25_H R25B_H BYP_H BYPB_H RDY
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM0_H TRIM1_H TRIM2_H TRIM3_H TRIM4_H TRIM5_H TRIM6_H
++ TRIM0B_H TRIM1B_H TRIM2B_H TRIM3B_H TRIM4B_H TRIM5B_H TRIM6B_H
 rrdyh RDY_H GND 1meg
 renh EN_H GND 1meg
 renbh ENB_H GND 1meg
@@ -36,6 +38,7 @@ rleak held GND 1meg
 chold held GND 159.15n
 gout FB GND held GND 1.41421u
 .ends ilim
-.subckt fbdiv VSENSE GND FB R25_H R25B_H
+.subckt fbdiv VSENSE GND FB R25_H R25B_H TRIM0_H TRIM1_H TRIM2_H TRIM3_H TRIM4_H TRIM5_H TRIM6_H
++ TRIM0B_H TRIM1B_H TRIM2B_H TRIM3B_H TRIM4B_H TRIM5B_H TRIM6B_H
 rdivider FB GND 100k
 .ends fbdiv

@@ -2,6 +2,7 @@
 * 100 kHz cross at 100 kHz with 45 degrees, plus 0.36 degrees from the bench's 10 mohm ESR zero
 * a 100 kohm load on VSENSE stands for the divider, so a current injection has somewhere to go
 .subckt eskora_ldo VIN GND VOUT VSENSE VREF DVDD EN RANGE BYP RDY
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 eerror error GND VREF VSENSE 1
 rpole error lagged 1k
 cpole lagged GND 1.5915n

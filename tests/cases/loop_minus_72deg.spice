@@ -2,6 +2,7 @@
 * and two poles at 15.15 kHz cross at 100 kHz with -252.77 degrees, a margin of -72.77 degrees,
 * plus 0.36 degrees from the bench's 10 mohm ESR zero
 .subckt eskora_ldo VIN GND VOUT VSENSE VREF DVDD EN RANGE BYP RDY
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 eerror error GND VREF VSENSE 1
 rpole1 error lagged1 1k
 cpole1 lagged1 GND 10.505n

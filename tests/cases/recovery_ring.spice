@@ -3,6 +3,7 @@
 * stays inside 0.1% from 71.0 us after the edge (a fourth-order Runge-Kutta integration of the
 * same circuit and input, 1 ns steps)
 .subckt eskora_ldo VIN GND VOUT VSENSE VREF DVDD EN RANGE BYP RDY
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 btarget target GND v=min(v(VIN) - 0.2, 2.5)
 rdamp target ring 125.6637
 lring ring lagged 1m

@@ -5,17 +5,22 @@ Eskora current-limit loop gain in limit, by current injection where ilim feeds F
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 dvdd=1.2 range=0 rload=10
+.include ../../benches/trim_pins.spice
 .option abstol=1e-14
 
 * the top level again, with the ilim output brought out through an ammeter
-.subckt eskora_ldo_limit_break VIN GND VOUT VSENSE VREF DVDD EN RANGE BYP RDY FB FBI
-xshift VIN GND DVDD EN RANGE BYP RDY_H EN_H ENB_H R25_H R25B_H BYP_H BYPB_H RDY lvlshift
+.subckt eskora_ldo_limit_break VIN GND VOUT VSENSE VREF DVDD EN RANGE BYP RDY
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 FB FBI
+xshift VIN GND DVDD EN RANGE BYP RDY_H EN_H ENB_H R25_H R25B_H BYP_H BYPB_H RDY
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM0_H TRIM1_H TRIM2_H TRIM3_H TRIM4_H TRIM5_H TRIM6_H
++ TRIM0B_H TRIM1B_H TRIM2B_H TRIM3B_H TRIM4B_H TRIM5B_H TRIM6B_H lvlshift
 xbias VIN GND EN_H ENB_H RDY_H IOTA IFILT ILIMB bias
 xfilter VIN GND VREF REFF BYP_H BYPB_H IFILT rfilt
 xota VIN GND REFF FB GATE EN_H IOTA ota
 xpass VIN GATE VOUT SENSE pass
 xilim VIN GND VOUT SENSE FBI VREF EN_H ILIMB ilim
-xdiv VSENSE GND FB R25_H R25B_H fbdiv
+xdiv VSENSE GND FB R25_H R25B_H TRIM0_H TRIM1_H TRIM2_H TRIM3_H TRIM4_H TRIM5_H TRIM6_H
++ TRIM0B_H TRIM1B_H TRIM2B_H TRIM3B_H TRIM4B_H TRIM5B_H TRIM6B_H fbdiv
 .ends eskora_ldo_limit_break
 
 * the pwl shapes are a power-up for the settling transient; op, ac and noise use the dc values
@@ -31,7 +36,8 @@ vbyp byp_source 0 dc 0 pwl(0 {dvdd} 150u {dvdd} 151u 0)
 rbyp byp_source byp 1k
 
 * ilim is a current source into FB, so the loop is read as the current it returns per current injected
-xdut vin 0 vout vout vref dvdd en range byp rdy fb fbi eskora_ldo_limit_break
+xdut vin 0 vout vout vref dvdd en range byp rdy trim0 trim1 trim2 trim3 trim4 trim5 trim6 fb fbi
++ eskora_ldo_limit_break
 vreturn fbi fb 0
 iinject 0 fb dc 0 ac 1
 crdy rdy 0 5f

@@ -5,6 +5,7 @@ Eskora loop gain at the output, voltage injection against double injection
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 dvdd=1.2 range=0 iload=20m esr=10m
+.include ../../benches/trim_pins.spice
 .option abstol=1e-14
 
 * the pwl shapes are a power-up for the settling transient; op, ac and noise use the dc values
@@ -23,7 +24,8 @@ rbyp byp_source byp 1k
 vinject vsense vout dc 0 ac {1-current_run}
 iinject 0 vsense dc 0 ac {current_run}
 .param current_run=0
-xdut vin 0 vout vsense vref dvdd en range byp rdy eskora_ldo
+xdut vin 0 vout vsense vref dvdd en range byp rdy
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 eskora_ldo
 crdy rdy 0 5f
 iload vout 0 dc {iload} pwl(0 0 100u 0 110u {iload})
 cout vout esr_node 1u

@@ -19,7 +19,8 @@ ibias ibias 0 5u
 xota vin 0 reff fb_ac gate en ibias ota
 xpass vin gate vout sense pass
 vsense sense vout 0
-xdiv vout 0 fb_dc r25 r25b fbdiv
+* trim dac at code 63, the untrimmed output
+xdiv vout 0 fb_dc r25 r25b vin vin vin vin vin vin 0 0 0 0 0 0 0 vin fbdiv
 lopen fb_dc fb_ac 1k
 cinject fb_ac drive 1
 vdrive drive 0 dc 0 ac 1

@@ -5,11 +5,14 @@ module eskora_seq_reset;
     localparam int LEVELS = 3;
     localparam int RUNS = LEVELS * LEVELS;
 
-    // every input starts unknown, as at power-up, until EN is driven low
+    // every input starts unknown, as at power-up, until EN is driven low and RANGE and the codes are set
     logic [RUNS-1:0] clk;
     logic [RUNS-1:0] en;
     logic [RUNS-1:0] rdy;
-    wire [0:0] byp [RUNS];
+    logic [RUNS-1:0] range_select;
+    logic [5:0] trim_18 [RUNS];
+    logic [5:0] trim_25 [RUNS];
+    wire [7:0] outputs [RUNS];
 
     int unknowns = 0;
 
@@ -24,16 +27,16 @@ module eskora_seq_reset;
     // one sequencer for each pair of CLK and RDY levels, so each starts from its own unknown state
     for (genvar run = 0; run < RUNS; run++) begin : held
         eskora_seq sequencer (
-            .CTRL({clk[run], en[run], rdy[run]}),
-            .BYP(byp[run])
+            .CTRL({clk[run], en[run], rdy[run], range_select[run], trim_18[run], trim_25[run]}),
+            .OUT(outputs[run])
         );
     end
 
     task automatic count_unknowns(input string phase);
         for (int run = 0; run < RUNS; run++) begin
-            if ($isunknown(byp[run])) begin
+            if ($isunknown(outputs[run])) begin
                 unknowns++;
-                $display("unknown: BYP is %b %s, CLK first held at %b and RDY at %b", byp[run], phase,
+                $display("unknown: OUT is %b %s, CLK first held at %b and RDY at %b", outputs[run], phase,
                          level(run / LEVELS), level(run % LEVELS));
             end
         end
@@ -43,6 +46,9 @@ module eskora_seq_reset;
         #10;
         for (int run = 0; run < RUNS; run++) begin
             en[run] = 1'b0;
+            range_select[run] = run[0];
+            trim_18[run] = 6'(run * 7 - 32);
+            trim_25[run] = 6'(31 - run * 5);
             clk[run] = level(run / LEVELS);
             rdy[run] = level(run % LEVELS);
         end

@@ -16,10 +16,13 @@ module eskora_seq_tb;
     real iload = 1.0e-3;
     logic en = 1'b0;
     logic range_select = 1'b0;
+    logic [5:0] trim_18 = 6'd0;
+    logic [5:0] trim_25 = 6'd0;
     logic clk = 1'b0;
     logic clock_run = 1'b1;
     wire rdy;
     wire [0:0] byp;
+    wire [6:0] trim;
     wire real vout;
     wire real iq;
 
@@ -27,8 +30,8 @@ module eskora_seq_tb;
     int checks = 0;
 
     eskora_seq sequencer (
-        .CTRL({clk, en, rdy}),
-        .BYP(byp)
+        .CTRL({clk, en, rdy, range_select, trim_18, trim_25}),
+        .OUT({byp, trim})
     );
 
     eskora_ldo_model regulator (
@@ -38,6 +41,7 @@ module eskora_seq_tb;
         .EN(en),
         .RANGE(range_select),
         .BYP(byp[0]),
+        .TRIM(trim),
         .VOUT(vout),
         .IQ(iq),
         .RDY(rdy)
@@ -300,6 +304,54 @@ module eskora_seq_tb;
         expect_open("RDY dropped in the count: restarted count", OPEN_EDGE);
     endtask
 
+    task automatic check_code(input string what, input int expected);
+        check(what, trim === 7'(expected), $sformatf("%0d", expected), $sformatf("%0d", trim));
+    endtask
+
+    // the unselected input is held at the complement, which maps to another code in either range
+    task automatic trim_map;
+        int rises;
+
+        reset_design();
+        mid_cycle();
+        en = 1'b1;
+        expect_open("trim map: start-up", OPEN_EDGE);
+        rises = bypass_rises;
+
+        for (int value = -32; value < 32; value++) begin
+            range_select = 1'b0;
+            trim_18 = 6'(value);
+            trim_25 = ~6'(value);
+            #1;
+            check_code($sformatf("trim map: 1.8 V range, TRIM18 %0d", value), 63 - 2 * value);
+
+            range_select = 1'b1;
+            trim_18 = ~6'(value);
+            trim_25 = 6'(value);
+            #1;
+            check_code($sformatf("trim map: 2.5 V range, TRIM25 %0d", value), 63 - value);
+        end
+
+        // both inputs held, RANGE alone switches the code
+        for (int value = -32; value < 32; value += 21) begin
+            trim_18 = 6'(value);
+            trim_25 = 6'(-1 - value);
+            #1;
+            range_select = 1'b0;
+            #1;
+            check_code($sformatf("trim map: RANGE falling, TRIM18 %0d", value), 63 - 2 * value);
+            range_select = 1'b1;
+            #1;
+            check_code($sformatf("trim map: RANGE rising, TRIM25 %0d", -1 - value), 63 - (-1 - value));
+        end
+
+        check_count("trim map: BYP closing while the code changes", rises, bypass_rises);
+        check_level("trim map: BYP at the end", 1'b0, byp[0]);
+        range_select = 1'b0;
+        trim_18 = 6'd0;
+        trim_25 = 6'd0;
+    endtask
+
     initial begin
         normal_startup();
         rdy_late();
@@ -308,6 +360,7 @@ module eskora_seq_tb;
         clock_stopped_in_count();
         rdy_dropped_open();
         rdy_dropped_in_count();
+        trim_map();
 
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);

@@ -1,6 +1,7 @@
 Eskora start-up sequencer through d_cosim
 
 .param dvdd=1.2 tclk=1u
+.param trim18=-32 trim25=-21 t_range_up=100.3u
 
 * case times: normal, rdy late, en low in the window, clock stopped before en
 .param t_rdy_up=5u t_en_up=10.3u
@@ -11,6 +12,7 @@ Eskora start-up sequencer through d_cosim
 .csparam t_en_up={t_en_up} t_late_rdy_up={t_late_rdy_up}
 .csparam t_drop_en_up={t_drop_en_up} t_drop_en_down2={t_drop_en_down2} t_drop_en_up2={t_drop_en_up2}
 .csparam t_stop_en_up={t_stop_en_up}
+.csparam trim18={trim18} trim25={trim25} t_range_up={t_range_up}
 
 * clock, last pulse before t_stop_clk
 vclk clk_src 0 pulse(0 {dvdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk} {floor(t_stop_clk/tclk)})
@@ -27,22 +29,53 @@ vrdy rdy_src 0 pwl(0 0 {t_rdy_up} 0 {t_rdy_up+1n} {dvdd}
 + {t_late_rdy_down} {dvdd} {t_late_rdy_down+1n} 0 {t_late_rdy_up} 0 {t_late_rdy_up+1n} {dvdd})
 rrdy rdy_src rdy 1k
 
+* range 0 until the normal count is halfway, then range 1
+vrange range_src 0 pwl(0 0 {t_range_up} 0 {t_range_up+1n} {dvdd})
+rrange range_src range 1k
+
+* trim codes, two's complement
+.func trim_level(code, k) {dvdd*(floor((code + 64*(code < 0))/2^k) - 2*floor((code + 64*(code < 0))/2^(k + 1)))}
+vtrim18_5 trim18_5 0 {trim_level(trim18, 5)}
+vtrim18_4 trim18_4 0 {trim_level(trim18, 4)}
+vtrim18_3 trim18_3 0 {trim_level(trim18, 3)}
+vtrim18_2 trim18_2 0 {trim_level(trim18, 2)}
+vtrim18_1 trim18_1 0 {trim_level(trim18, 1)}
+vtrim18_0 trim18_0 0 {trim_level(trim18, 0)}
+vtrim25_5 trim25_5 0 {trim_level(trim25, 5)}
+vtrim25_4 trim25_4 0 {trim_level(trim25, 4)}
+vtrim25_3 trim25_3 0 {trim_level(trim25, 3)}
+vtrim25_2 trim25_2 0 {trim_level(trim25, 2)}
+vtrim25_1 trim25_1 0 {trim_level(trim25, 1)}
+vtrim25_0 trim25_0 0 {trim_level(trim25, 0)}
+
 * input pins
 cclk clk 0 2f
 cen en 0 2f
 crdy rdy 0 2f
+crange range 0 2f
 
 * both input thresholds sit at half swing, because an edge that passes through the
 * unknown state reaches Icarus as an extra posedge and doubles the count
 .model seq d_cosim simulation="ivlng" delay=100p sim_args=["eskora_seq.vvp"]
 .model inbuf adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=50p fall_delay=50p
 .model outbuf dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p
-ain [clk en rdy] [clk_d en_d rdy_d] inbuf
-aseq [clk_d en_d rdy_d] [byp_d] seq
-aout [byp_d] [byp] outbuf
+ain [clk en rdy range trim18_5 trim18_4 trim18_3 trim18_2 trim18_1 trim18_0
++ trim25_5 trim25_4 trim25_3 trim25_2 trim25_1 trim25_0]
++ [clk_d en_d rdy_d range_d trim18_5_d trim18_4_d trim18_3_d trim18_2_d trim18_1_d trim18_0_d
++ trim25_5_d trim25_4_d trim25_3_d trim25_2_d trim25_1_d trim25_0_d] inbuf
+aseq [clk_d en_d rdy_d range_d trim18_5_d trim18_4_d trim18_3_d trim18_2_d trim18_1_d trim18_0_d
++ trim25_5_d trim25_4_d trim25_3_d trim25_2_d trim25_1_d trim25_0_d]
++ [byp_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] seq
+aout [byp_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [byp trim6 trim5 trim4 trim3 trim2 trim1 trim0] outbuf
 cbyp byp 0 10f
 
-.save v(byp)
+* dac code read back from the trim pins. The code at time zero reaches d_cosim's outputs only at
+* the first step, so ngspice warns once of an output scheduled with impossible delay near 1 ns.
+bcode code 0 v=u(v(trim0)-{dvdd/2}) + 2*u(v(trim1)-{dvdd/2}) + 4*u(v(trim2)-{dvdd/2})
++ + 8*u(v(trim3)-{dvdd/2}) + 16*u(v(trim4)-{dvdd/2}) + 32*u(v(trim5)-{dvdd/2}) + 64*u(v(trim6)-{dvdd/2})
+
+.save v(byp) v(code)
 
 .control
 * ngspice lowercases the netlist, so the compiled sequencer is read from the run folder by a
@@ -123,6 +156,35 @@ if (rise6 ge 0) or (fall5 ge 0)
   echo "fail: extra byp edge"
 end
 
+* dac code, 63 - 2 x trim18 on range 0 and 63 - trim25 on range 1, switching with range only
+let code18 = 63 - 2*trim18
+let code25 = 63 - trim25
+let code_mid = (code18 + code25) / 2
+let code_reset = -1
+let code_range0 = -1
+let code_range1 = -1
+let code_switch = -1
+let code_fall2 = -1
+let code_rise2 = -1
+meas tran code_reset find v(code) at=1u
+meas tran code_range0 find v(code) at=90u
+meas tran code_range1 find v(code) at=$&t_end
+meas tran code_switch when v(code)=$&code_mid fall=1
+meas tran code_fall2 when v(code)=$&code_mid fall=2
+meas tran code_rise2 when v(code)=$&code_mid rise=2
+if (abs(code_reset - code18) gt 0.1) or (abs(code_range0 - code18) gt 0.1)
+  let failures = failures + 1
+  echo "fail: trim code on range 0 is not 63 - 2 x trim18"
+end
+if abs(code_range1 - code25) gt 0.1
+  let failures = failures + 1
+  echo "fail: trim code on range 1 is not 63 - trim25"
+end
+if (abs(code_switch - t_range_up) gt 5n) or (code_fall2 ge 0) or (code_rise2 ge 0)
+  let failures = failures + 1
+  echo "fail: trim code does not switch once with range"
+end
+
 let normal_rise_us = rise1 * 1e6
 let rdy_late_rise_us = rise2 * 1e6
 let en_drop_rise_us = rise3 * 1e6
@@ -139,6 +201,10 @@ echo "en_drop_rerise_us = $&en_drop_rerise_us"
 echo "en_drop_fall_clocks = $&clocks4"
 echo "clock_stop_rise_us = $&clock_stop_rise_us"
 echo "clock_stop_end_v = $&v_stopped"
+let code_switch_ns = (code_switch - t_range_up) * 1e9
+echo "trim_code_low_range = $&code_range0"
+echo "trim_code_high_range = $&code_range1"
+echo "trim_code_switch_ns = $&code_switch_ns"
 echo "seq_failures = $&failures"
 .endc
 
