@@ -92,6 +92,10 @@ review: kit rtl layout
 	  $(SIGNOFF) sim $(CONFIG) func --at vin_delay=30u -j $(JOBS) --out $(REVIEW)/late_vin; \
 	  $(SIGNOFF) sim $(CONFIG) func --corner tt --at clock_cycles=5,100 -j $(JOBS) --out $(REVIEW)/clock_stop; \
 	  $(SIGNOFF) sim $(CONFIG) startup --corner ss_hot,ss_cold --at range=1 -j $(JOBS) --out $(REVIEW)/startup; \
+	  $(SIGNOFF) sim $(CONFIG) loop --at range=0,1 --at iload=0.02 --at esr=0.01,0.3 --at trim=-32,31 -j $(JOBS) --out $(REVIEW)/loop_trim; \
+	  $(SIGNOFF) sim $(CONFIG) psrr --at range=0,1 --at trim=-32,31 -j $(JOBS) --out $(REVIEW)/psrr_trim; \
+	  $(SIGNOFF) sim $(CONFIG) noise --at range=0,1 --at trim=-32,31 -j $(JOBS) --out $(REVIEW)/noise_trim; \
+	  $(SIGNOFF) sim $(CONFIG) limit_loop --at range=0,1 --at rload=10,0.1 --at trim=-32,31 -j $(JOBS) --out $(REVIEW)/limit_loop_trim; \
 	} 2>&1 | grep -v '^Not a sign-off' | tee doc/review_runs.txt
 
 # the block benches at corner crossings beyond the locked corners, recorded in doc/crossings.txt

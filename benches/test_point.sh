@@ -1,20 +1,25 @@
 #!/bin/sh
-# Writes a copy of settled.sp whose operating point starts from the node voltages in IC_FILE,
-# optionally at another temperature and VIN. The trim latches' nodesets follow the deck's trim
-# parameter, so that alterparam trim and reset move the code without a latch held in its old state;
-# the dac's own nodes and the trim inputs get none.
-# usage: test_point.sh IC_FILE OUT_DECK [TEMP [VIN]]
+# Writes a copy of settled.sp whose operating point starts from the node voltages in IC_FILE, at
+# another temperature, VIN or trim code where one is given. The trim latches' nodesets follow the
+# copy's trim code, so that no latch is held in another state than its input sets, and the trim
+# inputs get none. The dac's own nodes keep theirs from IC_FILE even at another code: without them
+# Newton failed and fell back to gmin stepping at ss_cold, even at the code of IC_FILE.
+# usage: test_point.sh IC_FILE OUT_DECK [temp=T] [vin=V] [trim=CODE]
 set -eu
-[ $# -ge 2 ] && [ $# -le 4 ] || { echo "test_point: usage: test_point.sh IC_FILE OUT_DECK [TEMP [VIN]]" >&2; exit 1; }
-[ -s "$1" ] || { echo "test_point: $1 is missing or empty" >&2; exit 1; }
+usage() { echo "test_point: usage: test_point.sh IC_FILE OUT_DECK [temp=T] [vin=V] [trim=CODE]" >&2; exit 1; }
+[ $# -ge 2 ] || usage
+ic=$1
+out=$2
+shift 2
+[ -s "$ic" ] || { echo "test_point: $ic is missing or empty" >&2; exit 1; }
 [ -s settled.sp ] || { echo "test_point: no settled.sp here" >&2; exit 1; }
 
-nodesets=$1.nodeset
-sed -n 's/^\.ic /.nodeset /p' "$1" \
-    | grep -v -e '(xdut\.trim[0-9]b*_h)' -e '(xdut\.xdiv\.[mn][0-9])' -e '(xdut\.xdiv\.foot)' \
-        -e '(trim[0-9]_source)' -e '(trim[0-9])' -e '(xdut\.xshift\.xtrim[0-9]\.inb)' -e '(dac_code)' \
+nodesets=$out.nodeset
+sed -n 's/^\.ic /.nodeset /p' "$ic" \
+    | grep -v -e '(xdut\.trim[0-9]b*_h)' -e '(trim[0-9]_source)' -e '(trim[0-9])' \
+        -e '(xdut\.xshift\.xtrim[0-9]\.inb)' -e '(dac_code)' \
     > "$nodesets"
-[ -s "$nodesets" ] || { echo "test_point: no node voltages in $1" >&2; exit 1; }
+[ -s "$nodesets" ] || { echo "test_point: no node voltages in $ic" >&2; exit 1; }
 code='(range > 0.5 ? 63 - trim : 63 - 2*trim)'
 for bit in 0 1 2 3 4 5 6; do
     level="(floor(($code + 0.5)/2^$bit) - 2*floor(($code + 0.5)/2^($bit + 1)))"
@@ -22,15 +27,17 @@ for bit in 0 1 2 3 4 5 6; do
     echo ".nodeset v(xdut.trim${bit}b_h) = {vdd*(1 - $level)}" >> "$nodesets"
 done
 
-sed -e "s/^\.include settle\.nodeset\$/.include $nodesets/" settled.sp > "$2"
-grep -qx ".include $nodesets" "$2" || { echo "test_point: settled.sp does not include settle.nodeset" >&2; exit 1; }
-if [ $# -ge 3 ]; then
-    sed -i "/^\.temp /s/.*/.temp $3/" "$2"
-    grep -qx ".temp $3" "$2" || { echo "test_point: settled.sp has no .temp line" >&2; exit 1; }
-fi
+sed -e "s/^\.include settle\.nodeset\$/.include $nodesets/" settled.sp > "$out"
+grep -qx ".include $nodesets" "$out" || { echo "test_point: settled.sp does not include settle.nodeset" >&2; exit 1; }
 
-# the last .param wins, so this one overrides the corner's supply
-if [ $# -eq 4 ]; then
-    sed -i "/^\.end\$/i .param vdd=$4" "$2"
-    grep -qx ".param vdd=$4" "$2" || { echo "test_point: settled.sp has no .end line" >&2; exit 1; }
-fi
+# the last .param wins, so these override the corner's supply and the deck's code
+for setting in "$@"; do
+    value=${setting#*=}
+    case $setting in
+        temp=*) sed -i "/^\.temp /s/.*/.temp $value/" "$out"; line=".temp $value" ;;
+        vin=*) sed -i "/^\.end\$/i .param vdd=$value" "$out"; line=".param vdd=$value" ;;
+        trim=*) sed -i "/^\.end\$/i .param trim=$value" "$out"; line=".param trim=$value" ;;
+        *) usage ;;
+    esac
+    grep -qx -- "$line" "$out" || { echo "test_point: could not set $setting in $out" >&2; exit 1; }
+done

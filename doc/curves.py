@@ -47,9 +47,9 @@ def table(path):
 
 
 def run_file(out, bench, range_value, name):
-    # the runs at the row's own conditions, not those of a row at 0.3 ohm ESR
+    # the runs at the row's own conditions, not those of a row at 0.3 ohm ESR or off-nominal VREF
     found = sorted(path for path in glob.glob(os.path.join(out, "spec", bench, f"*range_{range_value}*", name))
-                   if "esr_" not in path)
+                   if "esr_" not in path and "vref_" not in path)
     if len(found) != 1:
         sys.exit(f"curves: expected one {name} of {bench} on range {range_value} in {out}, found {len(found)}")
     return found[0]
@@ -78,11 +78,13 @@ def main():
     typical = os.path.join(out, "typical")
     supplies = os.path.join(out, "supplies")
     single = os.path.join(out, "single")
+    trim = os.path.join(out, "trim")
     if "--reuse" not in sys.argv:
         simulate(typical, ["psrr", "noise", "step", "startup", "limit", "line"], "range=0,1")
         simulate(supplies, ["psrr"], "range=0,1", "vdd=" + ",".join(str(v) for v in SUPPLIES))
         # benches that run both ranges themselves, or only the 2.5 V range
         simulate(single, ["model", "recovery"])
+        simulate(trim, ["trim"], "range=0,1", "sweep=1")
 
     figure("psrr_frequency.png", "frequency (Hz)", "PSRR (dB)", log_x=True)
     for value, label in RANGES.items():
@@ -160,6 +162,17 @@ def main():
         opened = next(k for k in range(1, len(bypass)) if bypass[k] == 0 and bypass[k - 1] == 1)
         plot.plot([t * 1e3 for t in time[opened:]], [(v - final) * 1e6 for v in vout[opened:]], label=label + ", 1 mA")
     save("filter_settling.png")
+
+    # the sweep's lines: trim code N output_pct E
+    figure("trim_codes.png", "trim code", "output error (%)")
+    for value, label in RANGES.items():
+        with open(run_file(trim, "trim", value, "run.log")) as file:
+            points = [(int(float(code)), float(error))
+                      for code, error in re.findall(r"^trim code (\S+) output_pct (\S+)$", file.read(), re.M)]
+        if len(points) != 64:
+            sys.exit(f"curves: {len(points)} codes in the trim sweep on range {value}, not 64")
+        plot.plot(*zip(*points), ".", markersize=4, label=f"{label}, 1 mA")
+    save("trim_codes.png")
 
 
 if __name__ == "__main__":

@@ -222,8 +222,14 @@ off, and ran single benches on the schematic at tt, ff_cold, ss_hot and ss_cold.
      - The start-up bench takes its final value from a second copy whose bypass opens at the same
        time, so a step frozen on Cf is common to both and reads about 0.
      - masks startup
-     - Not built yet; open in signoff/pending as startup_final_value.
-     - None yet.
+     - The second copy is gone. After the transient the deck writes its node voltages, and an
+       operating point of the same circuit with BYP held low and without the sequencer, in an
+       ngspice process of its own (benches/final_op.sh), gives the final value. The figure is printed
+       only when REFF is within 0.1 mV of VREF there, and REFF's distance at 200 us is printed as
+       reff_200us_mv. At ss_hot on the 2.5 V range the row now reads 0.0022% with REFF 0.112 mV low
+       at 200 us, where the old bench read 0 (single runs, schematic); a run costs about 85
+       CPU-seconds against 225.
+     - startup at every corner, both ranges.
    * - S3
      - The model sets VOUT to 0 whenever its RDY, made from a fixed 2.5 V, is low, and V_READY, IQ_0
        and I_LIMIT are not fitted.
@@ -247,6 +253,164 @@ off, and ran single benches on the schematic at tt, ff_cold, ss_hot and ss_cold.
        fails its figure when REFF is more than 0.1 mV from VREF. With the new filter the old deck's
        operating point failed outright at ff_hot.
      - dropout at every corner.
+
+Review of the divider DAC trim
+------------------------------
+
+The trim by tap trees held its accuracy but doubled the MOS count and the check's time, so the plan's
+trim became a 7-bit DAC at the divider's foot with a map for each range in the logic. One reviewer
+read the specification, the new trim section and the circuit of that time, worked the cases by hand,
+and ran single devices (a 200u/0.45u sg13_hv_nmos over the corners, rppd sections over mismatch).
+The first review of the trim plan (T1 to T5) was made against the tap trees; the rows below keep the
+cases that still apply to the DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - With the kit's rppd mismatch the two tap ratios differ by 0.07% sigma, so a part trimmed on
+       one range reads 0.26% off on the other before drift.
+     - blocking
+     - A code for each range, TRIM18 and TRIM25, mapped by eskora_seq onto the one DAC.
+     - trimmed_error, where each sample's search runs on the range of its run; the map at all 64
+       codes of both ranges in the sequencer bench.
+   * - T2
+     - A search that stops on its last decision leaves up to a whole step, and 0.25% of REFF leakage
+       at 125 C cannot be trimmed at 27 C.
+     - blocking
+     - The search ends on the best of all the codes it measured, within a budget of 0.06% residual,
+       0.04% switch and head drift, 0.03% line, 0.03% leakage and 0.08% offset drift.
+     - tests/trim_next_test.tcl (the best of two unequal neighbours in both orders, every offset
+       within half a step, at most six codes), the known-answer cases of the error and trim decks in
+       tests/measure.tcl, and trimmed_error.
+   * - T3
+     - Short sections are ruled by rppd heads, whose temperature coefficient is opposite to the
+       body's, and codes near 0 would hide the drift.
+     - degrades
+     - Every DAC section is one rppd 10 um wide, with 7 ohm of heads against 105 ohm for the LSB. A
+       row with VREF 2.5% low and high uses codes near +-25.
+     - trim_range at every corner.
+   * - T4
+     - The switch path was budgeted at the wrong corner; NMOS on-resistance peaks at ss_hot.
+     - degrades
+     - Seven switches of 200u/0.45u in the path, 6.9 ohm each at tt and 11.4 ohm at ss_hot, 0.08%
+       of the string in all. Loop, PSRR, noise and limit loop are repeated at codes -32 and +31.
+     - ``make review`` (loop_trim, psrr_trim, noise_trim, limit_loop_trim).
+   * - T5
+     - A search could judge another mismatch draw than the one that it trimmed.
+     - masks trimmed_error
+     - Every copy of the deck that the search loads reads it again with the sample's seed, and is
+       checked against the reading that led to it within 0.005% of the output; code 0 is measured
+       again at 27 C after the search.
+     - benches/trim_search.ngs in every error run; the copy at 27 C moved 0.0009% from the end of
+       its temperature sweep at ss_hot (single run, schematic).
+   * - D1
+     - A second power-up at 27 C in each of the 300 error runs, and 98 more MOS, would take the check
+       to about 20,000 CPU-seconds.
+     - breaks the check time
+     - No second power-up: a dc sweep of temperature and then of VIN from the corner's operating
+       point, each in a copy loaded from the last, and six-device latches whose nodes drive the
+       switches, so the circuit grows by 56 MOS. A loadreg run at tt took 12.3 CPU-seconds against
+       10.6 before the DAC.
+     - The README's record of the check's CPU-seconds.
+   * - D2
+     - A re-measure of code 0 that must agree within 1 uV fails good runs, because two solutions of
+       the same point from other nodesets differ by up to 0.0015%.
+     - breaks trimmed_error
+     - The re-measure and every copy's check fail at 0.005% of the output.
+     - benches/trim_search.ngs in every error run.
+   * - D3
+     - Ending on the nearer of the last two codes misses the best measured code in a quarter of the
+       cases, with a residual up to 0.116%.
+     - breaks the budget
+     - The search ends on the best of all the codes it measured.
+     - tests/trim_next_test.tcl.
+   * - D4
+     - With the MSB at GND the on-switches' gates couple VIN into 48.2 kohm of foot on the 2.5 V
+       range at TRIM25 = -32, 38.7 dB at 100 kHz against 40 dB.
+     - degrades
+     - The LSB at GND, the MSB at the foot.
+     - psrr at every corner and at codes -32 and +31 in ``make review``.
+   * - D5
+     - At DAC code 127 the 1.8 V output moved only -2.9%, and a model with one step a corner was 5 to
+       6 mV off at the end codes.
+     - degrades
+     - A 105 ohm LSB with the string at 33.33, 18.67 and 41.34 kohm (-3.07% to +3.58% and -3.43% to
+       +3.75% at tt), and a model ratio from the foot resistance with its fixed part and LSB fitted.
+     - trim_step_min and trim_step_max, trim_agreement at every corner.
+
+Review of the trim as built
+---------------------------
+
+One reviewer who had no part in the work read the specification, the plan, the DAC review above and
+the trim as built (fbdiv, the DAC latches, the map, the decks and the search), and ran single benches
+and decks of its own on the schematic at tt, ss_cold, ss_hot and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - A code written while enabled flips its latches with a fast fall through the 6u pull-down and a
+       slow rise through the 0.3u/3u PMOS, so for about 0.2 us both switches of a bit are off. At the
+       major carry (63 to 64, 2.5 V range) the falling gates kick the foot to -0.77 V (tt) and -0.79 V
+       (ss_cold, below -0.4 V for 14 ns), and the output first rises 16.5 mV (tt, 1 mA) before it
+       settles 2.8 mV lower. One LSB shows no glitch.
+     - minor
+     - None in the circuit. The trim inputs are static and written at production test, where EN can
+       be low; the only write while enabled is a RANGE change, whose own output step of 0.7 V covers
+       the glitch. The datasheet says so. Buffers on the latch nodes would cost 28 MOS in every run.
+       Open in signoff/pending as trim_write_glitch.
+     - the reviewer's transient decks (tt and ss_cold, 1 and 20 mA).
+   * - B2
+     - The trimmed error at the corner was read by one operating point at the chosen code from the
+       corner's code-0 nodesets; at ff_hot with VREF at 1.23 V (code -25) Newton failed, gmin and
+       source stepping failed, and the transient fallback left REFF off, so trim_range had no figure.
+     - breaks trim_range
+     - The corner is reached from code 0 in steps of at most eight codes, each in a copy that starts
+       from the last solution. The same run then failed on its last step of one code, because Newton
+       at reltol 1e-6 needs more than its default 100 iterations (232 there); every operating point
+       of the search and the sweep allows 500, and the copies keep the DAC nodes' nodesets
+       (failures.rst, trim code swept by a dc analysis).
+     - trim_range and the step rows at every corner.
+   * - B3
+     - If DVDD falls while enabled, EN_H stays latched and the regulator keeps regulating; the DAC
+       latches hold their code.
+     - minor
+     - None; the mode is open as dvdd_collapse, and the latch's comment no longer claims that the
+       regulator is off whenever DVDD is absent.
+     - the reviewer's DVDD-fall deck.
+   * - B4
+     - The step rows allowed 0.05% to 0.15%, wider than the budget, and a step of 0.15% leaves a
+       residual of 0.075% against the 0.06% budgeted.
+     - masks a budget
+     - The rows hold 0.08% to 0.14%. Over 60 mismatch seeds the major carry stayed at 0.87 to 1.10
+       LSB from -40 to 125 C (the reviewer's rppd runs).
+     - trim_step_min and trim_step_max at every corner.
+   * - B5
+     - PSRR at 100 kHz read 37.3 dB at ss_cold on the 2.5 V range at TRIM25 = +31 (20 mA), under the
+       plan's 40 dB.
+     - minor
+     - None. A typical part at code +31 sits 3.75% high, at 2.59 V from 2.9 V, near dropout; a part
+       that needs code +31 is trimmed to 2.5 V. The stretch limit of 30 dB holds.
+     - psrr_trim in ``make review``.
+
+The reviewer also found sound: the map at codes 0, -1, -32 and +31 on both ranges, the power-up with
+DVDD absent (the latches woke at random codes with the regulator off, and DVDD then wrote code 63),
+the off switches' leakage at ff_hot (0.0003% at code 63, 0.0017% at code 64), the search's
+arithmetic for untrimmed errors from -4% to +4% (at most four codes, residual at most 0.060%), and 30
+samples of the error bench at tt on the 2.5 V range (trimmed -0.053% to +0.053%).
 
 Review runs
 -----------

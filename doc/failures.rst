@@ -315,3 +315,46 @@ so the d_cosim model's path to the compiled sequencer no longer named a file, an
 waited without using the processor instead of failing. func and startup read the sequencer the same
 way. The three decks now copy eskora_seq.vvp into their run folder from the control section and
 name it without a path (Icarus opens it at the first analysis), and seq-sim fails after 600 s.
+
+Trim code swept by a dc analysis
+--------------------------------
+The first search at the production test point swept the DAC code with one dc analysis, the seven trim
+pins being decoded from one swept source. Every code that flipped a DAC latch made Newton fail and
+fall back to gmin stepping: 74,510 iterations for the 33 codes of one half of the 2.5 V range and
+19,000 for the other (167 and 49 s, ss_hot, one mismatch sample). An operating point after an alter
+of the code, from the nodesets of code 0, took 32 iterations when one bit changed and 2,100 to 2,500
+when two or more did (codes 1, 31, 32, 95 and 126 against 63), because the nodesets hold the latch
+nodes in their old state until Newton lets them go. Leaving the latch nodes without nodesets made
+even code 0 take 2,100 iterations. The search now loads, for each code, a copy of the deck that starts from the last code's
+solution, with latch nodesets that are expressions of the copy's trim code: about 30 iterations and
+1.2 s a code, most of it the reading of the deck.
+
+Two things in those copies mattered. At reltol 1e-6 Newton sometimes needs more than its default
+100 iterations (232 for one code at ff_hot); gmin stepping after it failed and the transient
+fallback left REFF 0.6 mV off, so every operating point of the search allows 500. And the DAC's own
+nodes must keep nodesets, even from another code: without them an operating point at ss_cold fell to
+gmin stepping in about half of the codes, even at the code that its nodesets came from (2,134
+iterations), and with them every code took 31 to 53.
+
+Continuation to the production test point
+-----------------------------------------
+A dc sweep of temperature from the corner to 27 C restores the corner's temperature when it ends,
+and the next analysis starts again from the nodesets, so a following dc sweep of VIN ran at 125 C.
+An operating point at 27 C and 3.3 V from the nodesets of ss_hot took 2,050 iterations, and a
+nested sweep of VIN inside temperature jumped to a second solution at 111 C (VOUT at -0.69 V) and
+took 40,287 iterations. The search now writes the node voltages at the end of the temperature sweep,
+loads a copy of the deck at 27 C with them as nodesets (benches/test_point.sh), sweeps VIN there,
+and loads a second copy at 27 C and 3.3 V the same way. Each copy reads the deck again with the
+sample's seed, so it holds the same mismatch draw, and each is checked against the sweep that led
+to it within 0.005% of the output.
+
+Control-language traps in the search
+------------------------------------
+A dc sweep of one point (tt, where the corner is the test point) gives scalars, and indexing its
+last point stopped the run; such a sweep is now read without an index. A shell command's output
+redirection is not passed to the shell, and a sourced file without the first line ``*ng_script`` is
+read as a netlist whose first line is its title, so the search's arithmetic (benches/trim_next.tcl)
+writes its answer as an ngspice script of its own. The copies of the deck were first named with the
+.sp suffix, so a second run of the known-answer cases in the same folder found them beside the deck
+and the power-up script refused to choose; they are named .cir, and each case's folder is emptied
+first.

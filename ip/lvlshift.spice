@@ -61,8 +61,8 @@ cw_outb OUTB GND 3f
 .ends upshift
 
 .subckt dacbit IN OUT OUTB VIN GND DVDD
-* the latch nodes drive the dac switches' gates directly: the code is static, and the regulator is
-* disabled while dvdd is absent, so the latch may wake in either state
+* the latch nodes drive the dac switches' gates directly: the code is static, and at power-up the
+* regulator stays disabled until dvdd and EN are up, so the latch may wake in either state
 
 * input inverter
 xn1 inb IN GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ; as in upshift
