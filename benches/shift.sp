@@ -24,7 +24,25 @@ rbyp byp_src byp 1k
 vrdy_h rdy_h_src 0 pwl(0 0 {t_high} 0 {t_high+1n} {vdd} {t_low} {vdd} {t_low+1n} 0)
 rrdy_h rdy_h_src rdy_h 1k
 
-xdut vin 0 dvdd en range byp rdy_h en_h enb_h r25_h r25b_h byp_h bypb_h rdy lvlshift
+* the dac latches follow the range input, each node loaded by one switch gate
+xdut vin 0 dvdd en range byp rdy_h en_h enb_h r25_h r25b_h byp_h bypb_h rdy
++ range range range range range range range
++ trim0_h trim1_h trim2_h trim3_h trim4_h trim5_h trim6_h trim0b_h trim1b_h trim2b_h trim3b_h trim4b_h trim5b_h trim6b_h
++ lvlshift
+ctrim0_h trim0_h 0 0.45p
+ctrim1_h trim1_h 0 0.45p
+ctrim2_h trim2_h 0 0.45p
+ctrim3_h trim3_h 0 0.45p
+ctrim4_h trim4_h 0 0.45p
+ctrim5_h trim5_h 0 0.45p
+ctrim6_h trim6_h 0 0.45p
+ctrim0b_h trim0b_h 0 0.45p
+ctrim1b_h trim1b_h 0 0.45p
+ctrim2b_h trim2b_h 0 0.45p
+ctrim3b_h trim3b_h 0 0.45p
+ctrim4b_h trim4b_h 0 0.45p
+ctrim5b_h trim5b_h 0 0.45p
+ctrim6b_h trim6b_h 0 0.45p
 cen_h en_h 0 50f
 cenb_h enb_h 0 50f
 cr25_h r25_h 0 50f
@@ -34,6 +52,7 @@ cbypb_h bypb_h 0 50f
 crdy rdy 0 50f
 
 .save v(en) v(range) v(byp) v(rdy_h) v(en_h) v(enb_h) v(r25_h) v(r25b_h) v(byp_h) v(bypb_h) v(rdy)
+.save v(trim0_h) v(trim0b_h)
 .save i(vvin) i(vdvdd)
 
 .control
@@ -65,6 +84,10 @@ meas tran t_byp_h_rise trig v(byp) val=$&dvdd_half td=$&td_high rise=1 targ v(by
 meas tran t_byp_h_fall trig v(byp) val=$&dvdd_half td=$&td_low fall=1 targ v(byp_h) val=$&vin_half td=$&td_low fall=1
 meas tran t_bypb_h_fall trig v(byp) val=$&dvdd_half td=$&td_high rise=1 targ v(bypb_h) val=$&vin_half td=$&td_high fall=1
 meas tran t_bypb_h_rise trig v(byp) val=$&dvdd_half td=$&td_low fall=1 targ v(bypb_h) val=$&vin_half td=$&td_low rise=1
+meas tran t_trim_h_rise trig v(range) val=$&dvdd_half td=$&td_high rise=1 targ v(trim0_h) val=$&vin_half td=$&td_high rise=1
+meas tran t_trim_h_fall trig v(range) val=$&dvdd_half td=$&td_low fall=1 targ v(trim0_h) val=$&vin_half td=$&td_low fall=1
+meas tran t_trimb_h_fall trig v(range) val=$&dvdd_half td=$&td_high rise=1 targ v(trim0b_h) val=$&vin_half td=$&td_high fall=1
+meas tran t_trimb_h_rise trig v(range) val=$&dvdd_half td=$&td_low fall=1 targ v(trim0b_h) val=$&vin_half td=$&td_low rise=1
 meas tran t_rdy_rise trig v(rdy_h) val=$&vin_half td=$&td_high rise=1 targ v(rdy) val=$&dvdd_half td=$&td_high rise=1
 meas tran t_rdy_fall trig v(rdy_h) val=$&vin_half td=$&td_low fall=1 targ v(rdy) val=$&dvdd_half td=$&td_low fall=1
 
@@ -93,6 +116,10 @@ let t_byp_h_rise_ns = t_byp_h_rise * 1e9
 let t_byp_h_fall_ns = t_byp_h_fall * 1e9
 let t_bypb_h_rise_ns = t_bypb_h_rise * 1e9
 let t_bypb_h_fall_ns = t_bypb_h_fall * 1e9
+let t_trim_h_rise_ns = t_trim_h_rise * 1e9
+let t_trim_h_fall_ns = t_trim_h_fall * 1e9
+let t_trimb_h_rise_ns = t_trimb_h_rise * 1e9
+let t_trimb_h_fall_ns = t_trimb_h_fall * 1e9
 let t_rdy_rise_ns = t_rdy_rise * 1e9
 let t_rdy_fall_ns = t_rdy_fall * 1e9
 echo "t_en_h_rise_ns = $&t_en_h_rise_ns"
@@ -107,6 +134,10 @@ echo "t_byp_h_rise_ns = $&t_byp_h_rise_ns"
 echo "t_byp_h_fall_ns = $&t_byp_h_fall_ns"
 echo "t_bypb_h_rise_ns = $&t_bypb_h_rise_ns"
 echo "t_bypb_h_fall_ns = $&t_bypb_h_fall_ns"
+echo "t_trim_h_rise_ns = $&t_trim_h_rise_ns"
+echo "t_trim_h_fall_ns = $&t_trim_h_fall_ns"
+echo "t_trimb_h_rise_ns = $&t_trimb_h_rise_ns"
+echo "t_trimb_h_fall_ns = $&t_trimb_h_fall_ns"
 echo "t_rdy_rise_ns = $&t_rdy_rise_ns"
 echo "t_rdy_fall_ns = $&t_rdy_fall_ns"
 echo "i_vin_na = $&i_vin_na"

@@ -60,6 +60,13 @@ Ports
    * - RDY
      - DVDD logic
      - high once the bias current is up and VIN is above 2.2 to 2.7 V (over the corners)
+   * - TRIM18[5:0], TRIM25[5:0]
+     - DVDD logic
+     - at the sequencer: output trim of each range, static, two's complement; 0 is the untrimmed
+       output and a positive code raises it
+   * - TRIM0 to TRIM6
+     - DVDD logic
+     - at the analog macro, from the sequencer: the divider DAC's code, 63 untrimmed
 
 Operating conditions
 --------------------
@@ -269,7 +276,7 @@ Enable
    later, with the output in regulation, and the filter holds REFF from then on.
 
 RANGE changed while enabled
-   A rising output follows at the current limit. A falling output is discharged by the load and the
+   The sequencer switches the DAC to the other range's code within gate delays. A rising output follows at the current limit. A falling output is discharged by the load and the
    100 kohm divider alone, so at no load it takes about 27 ms to fall from 2.5 V to 1.8 V (design review
    of the first circuit, schematic).
 
@@ -277,6 +284,7 @@ DVDD absent
    The level shifters wake with their outputs low while DVDD is absent, so the regulator stays off
    (160 runs over the corners, ramp times and seeds, recorded in doc/failures.rst).
    EN must fall before DVDD does, because a latch holds its output high if DVDD falls while it is high.
+   The DAC latches may wake at any code; DVDD writes the sequencer's code as it rises, before EN can.
 
 Stopped clock
    Without a clock, BYP stays closed and the regulator works from the unfiltered reference. The output
@@ -300,16 +308,80 @@ Overload and short
    output recovered to regulation when a 40 us short was removed at tt, ss_hot and ff_cold (a single
    run of a variant of the short bench, schematic).
 
+Output trim
+-----------
+
+The output is trimmed at the foot of the feedback divider, below both taps, by a 7-bit DAC of rppd
+sections (105 ohm to 6.72 kohm, the LSB at GND). Each bit has a series NMOS switch, on when the bit is
+1, and a shunt NMOS switch across its section, on when it is 0, so seven switches are always in the
+path and their resistance moves no step. A larger code raises both tap ratios and lowers the output.
+Each range has its own trim input, because the two tap ratios do not match to the trim's resolution,
+and the sequencer maps the selected one onto the DAC: 63 - 2 x TRIM18 on the 1.8 V range and
+63 - TRIM25 on the 2.5 V range. Code 0 of either range is DAC code 63, the untrimmed output. The DAC
+latches are level shifters without static current, whose nodes drive the switches' gates.
+
+Each range is trimmed at production test at 27 C and 3.3 V with 1 mA of load, with EN low while a code
+is written: a code written while the regulator is enabled can break a bit's path for about 0.2 us,
+and at the major carry the output rises 16.5 mV before it settles (design review, B1). The code is
+found from the output at code 0 and the expected step, then by interpolation between the codes read
+on both sides of the nominal output, and the best code read is kept; it takes two to four codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Parameter and conditions
+     - Figure
+     - Worst corner
+     - Limit (the project's own)
+     - Source and run
+   * - Output error at 1 mA after trim, every one of 30 mismatch samples, both ranges
+     - TRIMMED_ERROR
+     - TRIMMED_CORNER
+     - within 0.25%
+     - schematic, check
+   * - Output error after trim with VREF at 1.17 and 1.23 V, no mismatch, both ranges
+     - TRIM_RANGE
+     - TRIM_RANGE_CORNER
+     - within 0.25%
+     - schematic, check
+   * - Step between neighbouring codes, all 64 codes, both ranges
+     - TRIM_STEP
+     - TRIM_STEP_CORNER
+     - 0.08 to 0.14%
+     - schematic, check
+   * - Trim range of the output, codes -32 to +31
+     - -3.07 to +3.58% (1.8 V), -3.43 to +3.75% (2.5 V)
+     - tt only
+     - at least -3 to +3% (the plan's)
+     - schematic, ``signoff sim signoff/eskora.toml trim --corner tt``
+   * - Model against transistors at codes -32 and +31, both ranges
+     - TRIM_AGREEMENT
+     - TRIM_AGREEMENT_CORNER
+     - at most 5 mV
+     - model against the schematic, check
+
+.. figure:: trim_codes.png
+
+   Output error against the trim code at tt and 1 mA on both ranges, from the trim bench's sweep of
+   every code (schematic with rfilt and ota extracted, curves).
+
 Real-number model
 -----------------
 
-rtl/eskora_ldo_model.sv models the filtered reference, the divider ratio of each range, the gain and
-output level of the error amplifier and follower, the pass device's source-gate voltage against
-current, dropout, the current limit, enable and bypass, and the quiescent current. The model bench
-fits its parameters from simulations of the divider, the ilim level shift, the pass device and the
-OTA with its bias block at each corner, runs the model in Icarus, and compares its output with the
-whole regulator on transistors at 0, 5, 10, 15 and 20 mA on both ranges. The worst difference is the
-row model_agreement above. The filter's parameters come from a simulation of the reference filter
+rtl/eskora_ldo_model.sv models the filtered reference, the divider ratio of each range from the
+DAC code, the gain and output level of the error amplifier and follower, the pass device's
+source-gate voltage against current, dropout, the current limit, enable and bypass, and the quiescent
+current. The model bench fits its parameters from simulations of the divider, the ilim level shift,
+the pass device and the OTA with its bias block at each corner, runs the model in Icarus, and compares
+its output with the whole regulator on transistors at 0, 5, 10, 15 and 20 mA on both ranges. The
+worst difference is the row model_agreement above. Each tap ratio is 1 - R_ABOVE/(R_STRING +
+R_FOOT_FIXED + R_FOOT_LSB x code), with the resistances above the taps and the foot's fixed part and
+LSB fitted from fbdiv at DAC codes 1, 32, 63, 95 and 127 at the corner, since one output step for
+every code would be 5 to 6 mV off at the end codes. The bench compares the model with the transistors
+at trim codes -32 and +31 on both ranges at 1 mA as trim_agreement. At 1 mA the model is already 1.2
+to 3.2 mV off at code 0 (tt and ss_hot, single runs of the model bench), because the pass device's fit
+has no point at 1 mA; the trim's own share of trim_agreement is within about 0.3 mV. The filter's parameters come from a simulation of the reference filter
 fed by the bias block and loaded by the error amplifier: the step on REFF 100 us after the bypass
 opens, and from the operating point the offset of REFF, the resistance at 1 mHz and the capacitance
 from the corner frequency.

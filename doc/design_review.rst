@@ -417,25 +417,35 @@ Review runs
 
 ``make review`` repeats the runs that no row holds and writes them to review_runs.txt, on the
 schematic with rfilt and ota extracted from their drawn layouts. The last recorded run was made on the
-present circuit and decks, except for one mend that came after it (below). In it:
+circuit with the trim DAC. Its shift lines failed, because the shift deck still had the level
+shifter's old ports; they were rerun alone with the same command after the deck was mended and put in
+their place. In it:
 
-- R2: v(GATE)/v(VIN) at 1 kHz was 1.006 to 1.015 over the five corners, and the 1 kHz PSRR 57.6 to
-  66.3 dB.
+- R2: v(GATE)/v(VIN) at 1 kHz was 1.006 to 1.015 over the five corners, and the 1 kHz PSRR 56.6 to
+  65.7 dB (54.3 to 56.9 dB at 100 kHz).
 - R3: the OTA and follower gave 29.7 to 33.8 dB, with the first pole at 5.1 to 6.7 MHz and the second
   at 7.2 to 9.4 MHz, against a worst crossover of 0.58 MHz (loop, ff_cold, 20 mA, 0.3 ohm).
-- R5: at ss_cold, 20 mA, 10 mohm, the break at VOUT and double injection both read 84.26 degrees.
-- R6, S2: the limit loop, broken at the current it feeds into FB, crossed at 0.42 to 1.23 MHz with
-  82.0 to 123.4 degrees at every corner, into 10 ohm and into 0.1 ohm; the phase at 1 mHz was within
+- R5: at ss_cold, 20 mA, 10 mohm, the break at VOUT and double injection both read 84.22 degrees.
+- R6, S2: the limit loop, broken at the current it feeds into FB, crossed at 0.42 to 1.25 MHz with
+  81.7 to 122.8 degrees at every corner, into 10 ohm and into 0.1 ohm; the phase at 1 mHz was within
   0.0001 degrees of 0 in every run.
-- R7: with VIN arriving 30 us after EN, func read -0.082% to +0.035% at every corner.
-- R8: at ff_hot and no load the output was 0.62% to 0.65% high.
-- R9: with the clock stopped after 5 and after 100 cycles, func read -0.050% and -0.042% at tt.
+- R7: with VIN arriving 30 us after EN, func read -0.065% to +0.040% at every corner.
+- R8: at ff_hot and no load the output was 0.60% to 0.67% high.
+- R9: with the clock stopped after 5 and after 100 cycles, func read -0.030% and -0.040% at tt.
 - R10: at ss_hot and ss_cold on the 2.5 V range, REFF - VREF was 0.001 to 0.002 mV when BYP opened
-  and -0.078 to -0.11 mV at 200 us, the step that the opening bypass leaves, which the model bench
-  follows for 150 ms.
-- C3: the filter at ss_cold and ff_hot, each with 30 mismatch samples, read 187 to 220 Mohm at
-  ff_hot, but at ss_cold sample 6 the operating point failed: Newton from the nodesets needed more
-  than ngspice's default 100 iterations, and gmin and source stepping then failed. The filter bench
-  (and the model bench's filter deck) now allow 500 iterations. Rerun alone after that mend
-  (``signoff sim signoff/eskora.toml filter --corner ss_cold``), all 30 samples read 194 to 255 Mohm
-  against the 300 Mohm limit. The rows hold these samples at tt only, where all 30 passed.
+  and -0.072 to -0.112 mV at 200 us, the step that the opening bypass leaves; the start-up row, now
+  against the same circuit's operating point, read 0.0022% and 0.0045%.
+- T4, D4: at codes -32 and +31 on both ranges at every corner, the loop (20 mA, 10 mohm and 0.3 ohm)
+  kept 84.0 to 129.2 degrees; the noise (10 mA) read 25.2 to 56.4 uVrms, the most at ss_hot, 2.5 V
+  range, code +31; and the limit loop crossed at 0.41 to 1.48 MHz with 74.9 to 122.9 degrees, the
+  least at ff_cold, 2.5 V range, code -32, into 0.1 ohm. On the 1.8 V range PSRR read 55.7 to 66.1 dB
+  at 1 kHz and 55.1 to 63.6 dB at 100 kHz. On the 2.5 V range at 20 mA it read 52.7 to 61.5 dB at tt
+  and the fast corners, but 30.3 to 47.8 dB at ss_cold and ss_hot, where 2.9 V of VIN leaves 0.3 to
+  0.5 V across the pass device: at code +31 a typical part sits at 2.59 V (B5). The 1 kHz row holds
+  the 1.8 V range, as the specification does.
+- The DAC latches (shift, every corner) rise in 52 to 138 ns and fall in 1.6 to 5.5 ns into one
+  switch gate, the slow rise that B1 is about.
+- C3: the filter read 225 Mohm at ss_cold and 202 Mohm at ff_hot; with 30 mismatch samples at ff_hot
+  every sample gave a figure, but at ss_cold 6 of 30 stopped with a time step too small at 115 us
+  (node refin) and gave no figure. It is open in signoff/pending as filter_mismatch_ss_cold. The rows
+  hold these samples at tt only.

@@ -37,6 +37,9 @@ set cases {
     {trim     trim_step_min_pct trim_linear  {range 1 sweep 1 kink -0.03}   0.07   0.001}
     {trim     trim_step_max_pct trim_linear  {range 1 sweep 1 kink -0.03}   0.1    0.001}
     {trim     trim_step_min_pct trim_reff_off_code {range 0 sweep 1}        fails  {}}
+    {startup  settle_err_pct startup_step_1pct {range 0}                    1.0    0.001}
+    {startup  settle_err_pct startup_step_1pct {range 1}                    1.0    0.001}
+    {startup  settle_err_pct startup_step_1pct {range 0 reff_off 1}         fails  {}}
     {dropout  dropout_mv   dropout_200mv     {}                             200.0  2.0}
     {dropout  dropout_mv   iq_100ua          {}                             fails  {}}
     {step     undershoot_mv step_1ohm        {range 0}                      19.0   0.2}

@@ -11,8 +11,10 @@ and the reference's 300 nV/rtHz no longer reaches the output. While the bypass i
 the Mr and Mb gate is fed 0.4 uA more, so that it settles within the bypass window. A single stage
 PMOS-input current-mirror OTA, whose gain is set by a resistor against the constant-gm bias, drives a
 2 mm PMOS pass device through a PMOS source follower. The output capacitor sets the dominant pole. The
-reference filter and the OTA are drawn, and every row below simulates their extracted netlists with
-the other blocks as schematics.
+output is trimmed by a 7-bit rppd DAC at the foot of the feedback divider, each bit a section with a
+series and a shunt NMOS switch, whose code the sequencer maps from the selected range's trim input.
+The reference filter and the OTA are drawn, and every row below simulates their extracted netlists
+with the other blocks as schematics.
 
 ```
  VREF --+-- rfilt: bypass switch | Mr pseudo-resistor | Cf --REFF--> ota (inverting)        VIN
@@ -21,6 +23,7 @@ the other blocks as schematics.
  EN, RANGE, BYP --> lvlshift --> EN_H, R25_H, BYP_H          X -- follower -- GATE      |      |
  RDY_H --> lvlshift --> RDY                                                           FB <-- fbdiv tap
  CLK, EN, RDY --> eskora_seq (DVDD) --> BYP              ilim: integrated excess of the sense current into FB
+ TRIM18, TRIM25, RANGE --> eskora_seq --> TRIM[6:0] --> lvlshift --> fbdiv DAC at the string's foot
 ```
 
 ## Results
@@ -86,23 +89,30 @@ signoff/pending lists what is still open.
 | RANGE | DVDD logic | 0 selects 1.8 V, 1 selects 2.5 V |
 | BYP | DVDD logic | from the sequencer, closes the filter bypass |
 | RDY | DVDD logic | to the sequencer, high once the bias current is up and VIN is above 2.2 to 2.7 V (over the corners) |
+| TRIM0 to TRIM6 | DVDD logic | from the sequencer, the divider DAC's code; 63 is the untrimmed output, and a higher code lowers it |
 
 The sequencer (rtl/eskora_seq.sv) sets BYP as soon as EN and RDY are high, without a clock, and clears
 it after 160 clocks of CLK (1 MHz) counted behind a two-flop synchroniser. EN or RDY low clears the
 count and BYP at once. Without a clock, BYP stays closed and the regulator works from the unfiltered
 reference, so the noise figure needs the clock.
 
+The sequencer also takes the trim inputs of both ranges, TRIM18[5:0] and TRIM25[5:0] (static, two's
+complement, 0 untrimmed, a positive code raises the output), and drives TRIM[6:0] with the selected
+range's code through wiring and a multiplexer on RANGE: 63 - 2 x TRIM18 on the 1.8 V range and
+63 - TRIM25 on the 2.5 V range, so that one code step is 0.086 to 0.132% of the output on either range
+(trim bench, every corner). Each range is trimmed at 27 C and 3.3 V at production test.
+
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | bias | ip/bias.spice | beta multiplier with rppd, start-up whose pull-up has its gate on GND, enable, RDY detector, sink outputs of 5, 1 and 2 uA |
-| lvlshift | ip/lvlshift.spice | three DVDD-to-VIN latches for EN, RANGE and BYP, one VIN-to-DVDD shifter for RDY |
+| lvlshift | ip/lvlshift.spice | three DVDD-to-VIN latches for EN, RANGE and BYP, seven six-device latches whose nodes drive the DAC switches, one VIN-to-DVDD shifter for RDY |
 | rfilt | ip/rfilt.spice | Mr, Mb, the feed and sink of Mb's current (ten units in series against ten in parallel), gate boost while bypassed, bypass switch, Cf (drawn, layout/rfilt.py) |
 | ota | ip/ota.spice | input pair, mirrors with a cascoded VIN-side branch, wide-swing sink, 300 kohm gain-setting load, follower, disable (drawn, layout/ota.py) |
 | pass | ip/pass.spice | main PMOS (2000/0.45) and sense PMOS (2/0.45) |
 | ilim | ip/ilim.spice | sense drain held at VOUT, threshold from VREF over rppd, integrator, degenerated PMOS into FB |
-| fbdiv | ip/fbdiv.spice | 100 kohm rppd string with NMOS tap switches |
+| fbdiv | ip/fbdiv.spice | rppd string of 33.33, 18.67 and 41.34 kohm with NMOS tap switches, and a 7-bit DAC at its foot: sections of 105 ohm to 6.72 kohm, 10 um wide, the LSB at GND, each with a series and a shunt 200u/0.45u NMOS |
 
 ip/eskora_ldo.spice connects the blocks. Every block is a hand-written SPICE subcircuit of sg13_hv MOS,
 rppd and cap_cmim. The blocks not yet drawn carry estimated wire loads; the drawn ones do not, because
@@ -137,7 +147,9 @@ Two commands do all the set-up on a machine with the tools below:
 
 Other targets record runs that no row holds: `make review` repeats the design review's runs into
 doc/review_runs.txt, `make crossings` runs the block benches at corner crossings beyond the locked
-corners into doc/crossings.txt, and `make plots` draws the layout pictures in doc/.
+corners into doc/crossings.txt, `make plots` draws the layout pictures in doc/, and `make curves`
+draws the datasheet's curves from bench runs at the typical corner (it needs Python's matplotlib,
+which CI does not install).
 
 The decks that measure at an operating point do not take ngspice's first answer. Each runs a
 power-up transient with the bypass closed in an ngspice process of its own (benches/settle.sh, which
@@ -146,6 +158,18 @@ nodesets, and converges by Newton from there. The filter bench does the same ins
 (benches/nodesets.sh), because its power-up also times the charge of Cf. The figure is left out when REFF
 ends more than 0.1 mV from VREF, because ngspice's transient fallback reads plausible numbers from an
 unsettled filter.
+
+The error bench also trims each mismatch sample, so the trimmed_error row shares its runs and its
+mismatch draw (benches/trim_search.ngs). From the settled point at the corner, a dc sweep of
+temperature reaches 27 C; a copy of the deck loaded there with the sweep's end as nodesets
+(benches/test_point.sh) sweeps VIN to 3.3 V, and a second copy reads code 0. Each further code is read
+in a copy that starts from the last code's solution, the next code being chosen by
+benches/trim_next.tcl from all the codes read so far (within the bracket of the zero crossing, at most
+six), and the search ends on the best of them. Code 0 is read again, and the chosen code is then
+reached at the corner from its settled point in steps of at most eight codes. Every copy reads the
+deck with the sample's seed, so it holds the same part, and is checked against the reading that led to
+it within 0.005% of the output; every point has the REFF check. The trim bench runs the same search
+without mismatch at VREF 2.5% low and high, and reads every code at the corner for the steps.
 
 The project needs these tools, all present on the machine image: ngspice 45 with XSPICE and d_cosim,
 Icarus Verilog 13, tclsh, GNU make, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the
