@@ -40,7 +40,7 @@ else
     else
       let err_pct = (v(vout)/v(nominal) - 1)*100
       print err_pct
-      set bench_root = $ROOT
+      setcs bench_root = $ROOT
       source $ROOT/benches/trim_search.ngs
     end
   else

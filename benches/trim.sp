@@ -40,7 +40,7 @@ else
     else
       let err_pct = (v(vout)/v(nominal) - 1)*100
       print err_pct
-      set bench_root = $ROOT
+      setcs bench_root = $ROOT
       if trim_sweep = 1
         source $ROOT/benches/trim_sweep.ngs
       else

@@ -358,3 +358,8 @@ writes its answer as an ngspice script of its own. The copies of the deck were f
 .sp suffix, so a second run of the known-answer cases in the same folder found them beside the deck
 and the power-up script refused to choose; they are named .cir, and each case's folder is emptied
 first.
+
+The trim search met the same trap in a clone whose folder held a capital letter: its scripts were
+named through a control variable set to the project's root, which ngspice's set lowercases, so
+every known-answer case of the search gave no figure. The decks set it with setcs, which keeps the
+case.
