@@ -363,3 +363,24 @@ The trim search met the same trap in a clone whose folder held a capital letter:
 named through a control variable set to the project's root, which ngspice's set lowercases, so
 every known-answer case of the search gave no figure. The decks set it with setcs, which keeps the
 case.
+
+Filter power-up at ss_cold
+--------------------------
+At ss_cold, 6 of 30 mismatch samples of the filter bench stopped with a time step too small, five at
+115 us and one at 3.5 us, and ngspice named node refin. The circuit does not run away: the same sample
+with a 0.2 us maximum step settles cleanly, and refin is only the first node in the deck whose value
+became NaN. After a rejected step of 7 us, the retry started from the rejected solution; Newton threw
+boostp, between the gate boost's current source and its switch, to 8.8 V and the Mb gate to 9.6 V,
+and then the inner nodes of the series feed stack to hundreds of volts, where the kit's PSP model has
+no voltage limiting and returns NaN. The boost switch (1u/0.45u) has its well on VIN, so at ss_cold
+body bias leaves it a saturated stage and boostp a high-impedance node. The failure at 3.5 us came
+from the bench, which drove EN_H and BYPB_H at the full supply while VIN ramped from 0.
+
+A filter bench that drives EN_H, ENB_H, BYPB_H and VREF as the circuit does during the VIN ramp, with
+a 2 us maximum step in its power-up, passed 90 of 90 samples at ss_cold on two seeds and 30 of 30 at
+tt, and moved r_mohm and fc_hz by at most 0.04% (single runs of signoff sim on the extracted rfilt).
+It is kept off the signed-off decks until a whole check has run with it. Tying the boost switch's
+well to its source, tried on the extracted netlist only, passed 30 and 29 of 30 samples with the old
+step; it needs its own n-well in rfilt's layout, which has not been drawn. A whole-circuit power-up
+at ss_cold with 20 mA stops the same way at the bypass edge in about 1 of 20 first tries, starting in
+the BYP level-shifter latch; settle.sh's tighter second try passes it.
