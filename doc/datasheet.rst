@@ -106,17 +106,17 @@ its limit.
      - Limit
      - Source and run
    * - Output error at 1 mA, whole circuit started by its sequencer
-     - -0.082%
-     - ss_cold
-     - within 2%
-     - schematic, check
-   * - Output error at 1 mA, mean and 3 sigma of 30 mismatch samples
-     - -0.58%
+     - -0.065%
      - ss_hot, 2.5 V
      - within 2%
      - schematic, check
+   * - Output error at 1 mA, mean and 3 sigma of 30 mismatch samples, untrimmed
+     - +0.50%
+     - ff_hot, 1.8 V
+     - within 2%
+     - schematic, check
    * - Load regulation, output error at 0 and 20 mA (the project's own)
-     - -1.29%
+     - -1.30%
      - ss_hot, 20 mA
      - within 2%
      - schematic, check
@@ -126,22 +126,22 @@ its limit.
      -
      - schematic, line bench at tt
    * - Dropout at 20 mA, 2.5 V range
-     - 186 mV
+     - 188 mV
      - ss_hot
      - at most 350 mV
      - schematic, check
    * - Phase margin, 0.1 to 20 mA, 10 mohm and 0.3 ohm
-     - 84.3 deg
+     - 84.2 deg
      - ss_cold, 20 mA
      - at least 45 deg
      - extracted OTA, check (ota and eskora)
    * - PSRR at 1 kHz, 20 mA, 1.8 V range
-     - 57.6 dB
+     - 56.6 dB
      - ss_hot
      - at least 50 dB
      - schematic, check
    * - PSRR at 100 kHz, 20 mA, 1.8 V range (stretch)
-     - 56.7 dB
+     - 54.3 dB
      - ss_hot
      - at least 30 dB
      - schematic, check
@@ -151,13 +151,13 @@ its limit.
      - at most 90 uVrms
      - schematic, check
    * - Quiescent current at no load
-     - 115.7 uA
+     - 115.5 uA
      - tt, 2.5 V
      - at most 120 uA
      - schematic, check
-   * - Start-up, distance from final 200 us after enable
-     - 0.00008%
-     - ff_cold
+   * - Start-up, distance 200 us after enable from the operating point with the bypass open
+     - 0.011%
+     - ff_cold, 2.5 V
      - at most 1%
      - schematic, check
    * - Undershoot, 1 to 20 mA in 1 us, 10 mohm and 0.3 ohm (stretch)
@@ -171,17 +171,17 @@ its limit.
      - 30 to 60 mA
      - schematic, check; 31.8 to 54.2 mA at the crossings
    * - Peak pass current, 0.1 ohm short in 1 us at 20 mA (the project's own, stretch)
-     - 378 mA
+     - 110 to 378 mA in 8 of 10 runs
      - ff_cold
      - at most 120 mA (missed)
-     - schematic, check
+     - schematic, check; the other two runs stopped in their power-up
    * - Filter resistance, and over 30 mismatch samples
-     - 270 Mohm, 246 Mohm
+     - 266 Mohm, 257 Mohm
      - ss_hot, tt
      - at most 300 Mohm
      - schematic, check
    * - Filter corner
-     - 13.4 Hz
+     - 13.5 Hz
      - ff_cold
      - at most 20 Hz
      - extracted rfilt, check (rfilt)
@@ -203,17 +203,17 @@ its limit.
      - schematic, check (0 and 20 mA); 4.5 to 9.8 us at 1 mA in a run of the recovery bench at
        each corner before it
    * - Step on VOUT as the bypass opens after start-up, 1 mA (no limit)
-     - 115 to 446 uV
+     - 78 to 397 uV
      - ff_cold, 2.5 V
      -
      - model, check
    * - Settling after the bypass opens, until VOUT stays within 10 uV of its final value (no limit)
-     - 41 to 62 ms
-     - ss_hot, 2.5 V
+     - 39 to 57 ms
+     - tt, 2.5 V
      -
      - model, check
    * - Model against transistors, 0 to 20 mA, both ranges
-     - 1.43 mV
+     - 1.32 mV
      - ss_hot
      - at most 5 mV
      - model against the schematic, check
@@ -336,18 +336,18 @@ on both sides of the nominal output, and the best code read is kept; it takes tw
      - Limit (the project's own)
      - Source and run
    * - Output error at 1 mA after trim, every one of 30 mismatch samples, both ranges
-     - TRIMMED_ERROR
-     - TRIMMED_CORNER
+     - -0.071 to +0.115%
+     - ff_hot, 1.8 V
      - within 0.25%
      - schematic, check
    * - Output error after trim with VREF at 1.17 and 1.23 V, no mismatch, both ranges
-     - TRIM_RANGE
-     - TRIM_RANGE_CORNER
+     - -0.047 to +0.095%
+     - ff_hot, 2.5 V
      - within 0.25%
      - schematic, check
    * - Step between neighbouring codes, all 64 codes, both ranges
-     - TRIM_STEP
-     - TRIM_STEP_CORNER
+     - 0.0856 to 0.1322%
+     - ss_hot 1.8 V, ff_cold 2.5 V
      - 0.08 to 0.14%
      - schematic, check
    * - Trim range of the output, codes -32 to +31
@@ -356,8 +356,8 @@ on both sides of the nominal output, and the best code read is kept; it takes tw
      - at least -3 to +3% (the plan's)
      - schematic, ``signoff sim signoff/eskora.toml trim --corner tt``
    * - Model against transistors at codes -32 and +31, both ranges
-     - TRIM_AGREEMENT
-     - TRIM_AGREEMENT_CORNER
+     - 3.74 mV
+     - ff_hot
      - at most 5 mV
      - model against the schematic, check
 

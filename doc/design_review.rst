@@ -447,5 +447,8 @@ their place. In it:
   switch gate, the slow rise that B1 is about.
 - C3: the filter read 225 Mohm at ss_cold and 202 Mohm at ff_hot; with 30 mismatch samples at ff_hot
   every sample gave a figure, but at ss_cold 6 of 30 stopped with a time step too small at 115 us
-  (node refin) and gave no figure. It is open in signoff/pending as filter_mismatch_ss_cold. The rows
-  hold these samples at tt only.
+  (node refin) and gave no figure. The cause is numerical, in the boost switch's node and the feed
+  stack after a rejected step, and a mended bench passed all 90 samples of two seeds in single runs
+  (failures.rst, filter power-up at ss_cold); it is open in signoff/pending as
+  filter_mismatch_ss_cold until a whole check has run with that bench. The rows hold these samples at
+  tt only.

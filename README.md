@@ -28,42 +28,54 @@ with the other blocks as schematics.
 
 ## Results
 
-The figures below were made by `bash .ci/run` in a fresh clone with an empty HOME at commit 912a788
+The figures below were made by `bash .ci/run` in a fresh clone with an empty HOME at commit COMMIT
 (run "check", which calls `make check`), at the five locked corners:
 tt (3.3 V, 27 C), ss_cold and ss_hot (2.9 V, -40 and 125 C, high passives), ff_cold and ff_hot (3.6 V,
 -40 and 125 C, low passives). In signoff/eskora.toml every row simulates the drawn rfilt and ota from
 their extracted netlists and the other blocks from their schematics with estimated wire loads; the
-table calls that source "schematic, rfilt and ota extracted". The datasheet,
-[doc/datasheet.rst](doc/datasheet.rst), gives the ports, the curves, the modes and the model's long
-records.
+table calls that source "schematic, rfilt and ota extracted". Every row runs with the trim at code 0
+(DAC code 63) unless it names the trim. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
+the ports, the curves, the modes and the model's long records.
 
 | Row | Figure | Worst corner | Limit | Source | Status |
 |---|---|---|---|---|---|
-| regulates_tt, output error at 1 mA, sequencer in the loop | -0.050% | tt, 1.8 V | within 2% | schematic, rfilt and ota extracted | met |
-| regulates, the same at every corner | -0.081% | ss_cold | within 2% | schematic, rfilt and ota extracted | met |
-| error, 1 mA, mean and 3 sigma of mismatch (30 samples, five corners) | +0.70% | ff_hot, 2.5 V | within 2% | schematic, rfilt and ota extracted | met |
-| dropout, 20 mA, 2.5 V range | 187.9 mV | ss_hot | at most 350 mV | schematic, rfilt and ota extracted | met |
-| phase_margin, 0.1 to 20 mA, both ESRs, both ranges | 84.3 deg | ss_cold, 20 mA, 10 mohm | at least 45 deg | schematic, rfilt and ota extracted; the same 84.3 deg in signoff/ota.toml, which passed DRC and LVS | met |
-| startup, distance from final 200 us after enable | 0.00008% | ff_cold | at most 1% | schematic, rfilt and ota extracted | met |
-| psrr_1k, 20 mA, 1.8 V range | 57.6 dB | ss_hot | at least 50 dB | schematic, rfilt and ota extracted | met |
-| noise, 10 Hz to 100 kHz, 10 mA, 2.5 V range (from .noise) | 55.1 uVrms | ss_hot | at most 90 uVrms | schematic, rfilt and ota extracted | met |
-| iq, no load | 115.7 uA | tt, 2.5 V | at most 120 uA | schematic, rfilt and ota extracted | met |
+| regulates_tt, output error at 1 mA, sequencer in the loop | -0.041% | tt, 2.5 V | within 2% | schematic, rfilt and ota extracted | met |
+| regulates, the same at every corner | -0.065% | ss_hot, 2.5 V | within 2% | schematic, rfilt and ota extracted | met |
+| error, 1 mA, mean and 3 sigma of mismatch (30 samples, five corners) | +0.50% | ff_hot, 1.8 V | within 2% | schematic, rfilt and ota extracted | met |
+| trimmed_error, the same 300 runs after each sample's trim at 27 C and 3.3 V, every sample (the project's own) | -0.071 to +0.115% | ff_hot, 1.8 V | within 0.25% | schematic, rfilt and ota extracted | met |
+| trim_range, trimmed error without mismatch at VREF 1.17 and 1.23 V (the project's own) | -0.047 to +0.095% | ff_hot, 2.5 V, 1.17 V | within 0.25% | schematic, rfilt and ota extracted | met |
+| trim_step_min and trim_step_max, step between neighbouring codes, all 64 codes (the project's own) | 0.0856 to 0.1322% | ss_hot 1.8 V, ff_cold 2.5 V | 0.08 to 0.14% | schematic, rfilt and ota extracted | met |
+| dropout, 20 mA, 2.5 V range | 188.4 mV | ss_hot | at most 350 mV | schematic, rfilt and ota extracted | met |
+| phase_margin, 0.1 to 20 mA, both ESRs, both ranges | 84.2 deg | ss_cold, 20 mA, 10 mohm | at least 45 deg | schematic, rfilt and ota extracted; signoff/ota.toml passed DRC, LVS and this row on the extracted OTA | met |
+| startup, distance from the operating point with the bypass open, 200 us after enable | 0.011% | ff_cold, 2.5 V | at most 1% | schematic, rfilt and ota extracted | met |
+| psrr_1k, 20 mA, 1.8 V range | 56.6 dB | ss_hot | at least 50 dB | schematic, rfilt and ota extracted | met |
+| noise, 10 Hz to 100 kHz, 10 mA, 2.5 V range (from .noise) | 55.0 uVrms | ss_hot | at most 90 uVrms | schematic, rfilt and ota extracted | met |
+| iq, no load | 115.5 uA | tt, 2.5 V | at most 120 uA | schematic, rfilt and ota extracted | met |
 | undershoot, 1 to 20 mA in 1 us (stretch) | 30.9 mV | ss_hot, 2.5 V | at most 40 mV | schematic, rfilt and ota extracted | met |
 | undershoot_esr, the same at 0.3 ohm ESR (stretch, the project's own) | 30.9 mV | ss_hot, 2.5 V | at most 40 mV | schematic, rfilt and ota extracted | met |
-| psrr_100k (stretch) | 56.7 dB | ss_hot | at least 30 dB | schematic, rfilt and ota extracted | met |
+| psrr_100k (stretch) | 54.3 dB | ss_hot | at least 30 dB | schematic, rfilt and ota extracted | met |
 | filter_r, pseudo-resistor | 266 Mohm | ss_hot | at most 300 Mohm | schematic, rfilt and ota extracted | met |
 | filter_r_mismatch, every one of 30 samples (the project's own) | 256.7 Mohm | tt, sample 6 | at most 300 Mohm | schematic, rfilt and ota extracted | met |
-| filter_corner | 13.5 Hz | ff_cold | at most 20 Hz | schematic, rfilt and ota extracted; 13.5 Hz in signoff/rfilt.toml, which passed DRC and LVS | met |
+| filter_corner | 13.5 Hz | ff_cold | at most 20 Hz | schematic, rfilt and ota extracted; signoff/rfilt.toml passed DRC, LVS and this row on the extracted filter | met |
 | current_limit, onset, 10 ohm and short, both ranges | 38.2 to 47.9 mA | ss_cold, ff_hot | 30 to 60 mA | schematic, rfilt and ota extracted | met |
 | limit_stability, ripple into 10 ohm | 0.17% | ss_hot | at most 5% | schematic, rfilt and ota extracted | met |
 | bias_startup, enable step and 100 us VIN ramp | 2.5 us | ss_hot | at most 20 us | schematic | met |
-| loadreg, 0 and 20 mA, both ranges (the project's own) | -1.28% | ss_hot, 20 mA | within 2% | schematic, rfilt and ota extracted | met |
+| loadreg, 0 and 20 mA, both ranges (the project's own) | -1.30% | ss_hot, 20 mA | within 2% | schematic, rfilt and ota extracted | met |
 | dropout_overshoot, VIN back from 2.4 V in 1 us, 2.5 V range, 0 and 20 mA (the project's own) | 0.003% | ff_hot, 0 mA | at most 1% | schematic, rfilt and ota extracted | met |
-| model_agreement, model against transistors, 0 to 20 mA, both ranges | 1.36 mV | ss_hot | at most 5 mV | model against the schematic, rfilt and ota extracted | met |
-| seq_failures and seq_checks, sequencer bench around the model | 0 of 61 | | 0 failures | RTL and model in Icarus | met |
+| model_agreement, model against transistors, 0 to 20 mA, both ranges | 1.32 mV | ss_hot | at most 5 mV | model against the schematic, rfilt and ota extracted | met |
+| trim_agreement, the same at 1 mA and trim codes -32 and +31 (the project's own) | 3.74 mV | ff_hot | at most 5 mV | model against the schematic, rfilt and ota extracted | met |
+| seq_failures and seq_checks, sequencer bench around the model | 0 of 203 | | 0 failures | RTL and model in Icarus | met |
 | seq_reset, unknown outputs after reset | 0 | | 0 | RTL in Icarus | met |
-| flow_violations, flow_setup, flow_hold | 0, 899 ns, 0.23 ns | slow (setup), fast (hold) | 0, at least 0, at least 0 | routed sequencer, stock OpenROAD flow | met |
-| short_peak, 0.1 ohm short in 1 us at 20 mA (stretch, the project's own) | 378 mA | ff_cold | at most 120 mA | schematic, rfilt and ota extracted | missed, open as fast_clamp |
+| flow_violations, flow_setup, flow_hold | 0, 99.1 ns, 0.21 ns | slow (setup), fast (hold) | 0, at least 0, at least 0 | routed sequencer, stock OpenROAD flow | met |
+| short_peak, 0.1 ohm short in 1 us at 20 mA (stretch, the project's own) | 110 to 378 mA in 8 of 10 runs | ff_cold, 1.8 V | at most 120 mA | schematic, rfilt and ota extracted | missed, open as fast_clamp |
+
+The start-up row's final value is now the same circuit's operating point with the bypass open, so a
+step frozen on Cf when the bypass opens counts against it; REFF stood 0.072 to 0.182 mV below VREF
+200 us after enable (reff_200us_mv). The flow's setup slack of 99.1 ns is the trim map's combinational
+path from the trim inputs to TRIM[6:0], which the flow times against 100 ns; the clocked BYP path
+keeps 899 ns. Of the short bench's ten runs, two stopped with a time step too small (ff_cold on the
+2.5 V range at the bypass edge, ff_hot on the 1.8 V range at the enable edge), so the stretch row
+reads "not measured".
 
 The two undershoot rows read the same because the lowest output comes about 12 us after the load edge,
 when the loop has drooped and the capacitor's current is nearly zero; the 0.3 ohm ESR changes the
