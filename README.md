@@ -28,7 +28,7 @@ with the other blocks as schematics.
 
 ## Results
 
-The figures below were made by `bash .ci/run` in a fresh clone with an empty HOME at commit COMMIT
+The figures below were made by `bash .ci/run` in a fresh clone with an empty HOME at commit 1099d06
 (run "check", which calls `make check`), at the five locked corners:
 tt (3.3 V, 27 C), ss_cold and ss_hot (2.9 V, -40 and 125 C, high passives), ff_cold and ff_hot (3.6 V,
 -40 and 125 C, low passives). In signoff/eskora.toml every row simulates the drawn rfilt and ota from
@@ -194,29 +194,37 @@ ties within 20 um of every N+ area, LU.b, and the spacing beside wide lines). Th
 signoff's DRC runs the kit's full deck, which holds both rules, and the project writes no check that
 signoff makes.
 
-The whole check (`bash .ci/run` in a fresh clone with an empty HOME, run "check") took 29 min 26 s
-of wall time on 8 cores and 12,651 CPU-seconds (GNU time), against an aim of 30 minutes on 8 cores,
-about 14,000 CPU-seconds. The check before the filter's mirrors were redrawn (run "baseline", commit
-296a11d) took 50 min 50 s and 20,561 CPU-seconds. The seconds of each bench below are the times of its
-runs in signoff's run folders, summed; each run is one single-threaded ngspice process, so they stand
-close to its CPU-seconds.
+The whole check (`bash .ci/run` in a fresh clone with an empty HOME, in a folder whose name holds
+capitals, run "check", commit 1099d06) took 40 min 56 s of wall time on 8 cores and 17,205
+CPU-seconds (GNU time), against a budget of 16,000 CPU-seconds: it is 1,205 over, and open in
+signoff/pending as check_time. The same circuit one commit earlier, whose search read code 0 in a copy
+of its own, took 48 min 34 s and 17,175 CPU-seconds while other simulations shared the machine. The
+record before the trim (run "before", commit 912a788, on the machine of that time) took 29 min 26 s
+and 12,651 CPU-seconds. The seconds of each bench below are the times of its runs in signoff's run
+folders, summed; each run is one single-threaded ngspice process (with its power-up in a second one),
+so they stand close to its CPU-seconds.
 
-| Bench of signoff/eskora.toml | Runs | Seconds, "baseline" | Seconds, "check" | Per run, "check" |
+| Bench of signoff/eskora.toml | Runs | Seconds, "before" | Seconds, "check" | Per run, "check" |
 |---|---|---|---|---|
-| error (30 samples, five corners, both ranges) | 300 | 6,862 | 4,328 | 14 |
-| startup | 10 | 5,077 | 2,324 | 232 |
-| func | 10 | 1,914 | 1,080 | 108 |
-| loop | 60 | 1,482 | 755 | 13 |
-| limit | 10 | 1,717 | 738 | 74 |
-| step | 20 | 1,087 | 599 | 30 |
-| recovery | 10 | 775 | 470 | 47 |
-| planted faults | 7 | | 433 | |
-| short | 10 | 543 | 371 | 37 |
-| loadreg | 20 | 609 | 361 | 18 |
-| filter | 35 | 585 | 308 | 9 |
-| the rest (bias, psrr, noise, dropout, iq) | 22 | | 368 | |
+| error (30 samples, five corners, both ranges), with the trim search | 300 | 4,328 | 6,711 | 22 |
+| trim (VREF 2.5% low and high, and every code at the corner) | 30 | | 1,943 | 65 |
+| func | 10 | 1,080 | 1,350 | 135 |
+| startup | 10 | 2,324 | 1,022 | 102 |
+| loop | 60 | 755 | 979 | 16 |
+| limit | 10 | 738 | 755 | 76 |
+| step | 20 | 599 | 612 | 31 |
+| recovery | 10 | 470 | 498 | 50 |
+| loadreg | 20 | 361 | 429 | 22 |
+| model | 5 | | 379 | 76 |
+| short | 10 | 371 | 306 | 31 |
+| filter | 35 | 308 | 268 | 8 |
+| the rest (bias, psrr, noise, dropout, iq, flow) | 23 | 368 | 494 | |
 
-Most of the cut came from the extracted filter, whose 507 devices became 171 (doc/failures.rst,
-extracted filter too slow to simulate). What is left: the start-up row still simulates a second copy
-of the whole circuit beside the first for its final value, and the error row's 300 runs each pay for
-a power-up transient. signoff/ota.toml and signoff/rfilt.toml took about 10 minutes of CPU together.
+The DAC and its latches add 56 MOS to the 358 of the circuit before it: one loadreg run at tt (1.8 V
+range, no load) took 12.3 CPU-seconds against 10.6 before the DAC went in (ngspice alone, the same run
+folder, this machine), 16% more, and every bench pays about that. The trim search adds about 8 s to
+each of the 300 error runs, most of it the reading of the copies of the deck (about 1 s each, four to
+six a run), and the step rows read 63 copies a run. The start-up bench gave back 1,300 s by dropping
+its second copy of the circuit. What is left to cut: the error runs' power-up transient (about 12 s
+of each), the copies' reading of the kit's model libraries, and the sequencer decks (func and
+startup). signoff/ota.toml and signoff/rfilt.toml took about 10 minutes of CPU together.
