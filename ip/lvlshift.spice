@@ -71,7 +71,7 @@ xp1 inb IN DVDD DVDD sg13_hv_pmos w=3u l=0.4u ng=1
 * latch
 xna OUTB IN GND GND sg13_hv_nmos w=6u l=0.45u ng=2 ; over 20 times xpa at every corner
 xnb OUT inb GND GND sg13_hv_nmos w=6u l=0.45u ng=2 ; same as xna
-xpa OUTB OUT VIN VIN sg13_hv_pmos w=0.3u l=3u ng=1 ; weak, so the dvdd-driven pull-down wins; 0.5 pF of switch gate rises in about 0.2 us
+xpa OUTB OUT VIN VIN sg13_hv_pmos w=0.3u l=3u ng=1 ; weak, so the dvdd-driven pull-down wins; 0.45 pF of switch gate rises in 50 to 140 ns
 xpb OUT OUTB VIN VIN sg13_hv_pmos w=0.3u l=3u ng=1 ; same as xpa
 
 * wire estimates
