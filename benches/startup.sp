@@ -15,8 +15,12 @@ vin vin 0 dc {vdd} pwl(0 0 5u {vdd})
 vdvdd dvdd 0 {dvdd}
 vref vref_source 0 1.2
 rref vref_source vref 10k
-vclk clk_source 0 pulse(0 {dvdd} 0.5u 1n 1n 0.499u 1u)
-rclk clk_source clk 1k
+* the clock is digital, 1 MHz with its first rising edge at 0.5 us; an analog pulse through an adc
+* bridge cost the simulator some 60 time points a cycle
+vclock_control clock_control 0 1
+aclock clock_control clk_logic clock
+.model clock d_osc cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1n fall_delay=1n
 ven en_source 0 dc {dvdd} pwl(0 0 {t_enable} 0 {t_enable+1n} {dvdd})
 ren en_source en 1k
 vrange range_source 0 {dvdd*range}
@@ -34,8 +38,8 @@ vtrim_code0 trim_code0 0 {trim_code_level(0)}
 .model sequencer d_cosim simulation="ivlng" delay=100p sim_args=["eskora_seq.vvp"]
 .model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=1n t_fall=1n
-ain [clk en rdy range trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0]
-+ [clk_logic en_logic rdy_logic range_logic code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic]
+ain [en rdy range trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0]
++ [en_logic rdy_logic range_logic code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic]
 + to_logic
 * the trim pins are driven from trim_pins.spice, so the sequencer's code ends on logic nodes
 aseq [clk_logic en_logic rdy_logic range_logic code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic
@@ -43,7 +47,6 @@ aseq [clk_logic en_logic rdy_logic range_logic code5_logic code4_logic code3_log
 + [byp_logic trim6_logic trim5_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic] sequencer
 aout [byp_logic] [byp_drive] to_analog
 rbyp byp_drive byp 1k
-cclk clk 0 5f
 cen en 0 5f
 
 xdut vin 0 vout vout vref dvdd en range byp rdy
@@ -61,7 +64,7 @@ shell cp $ROOT/build/rtl/eskora_seq.vvp .
 * at ss_hot a step that ngspice took back after an Icarus event stopped the run (time reversal);
 * with the tighter tolerance it ran through
 option reltol=1e-4
-tran 0.1u 215u uic
+tran 0.1u 215u 0 0.5u uic
 set transient_plot = $curplot
 meas tran vout_200us find v(vout) at=210u
 meas tran t_open when v(byp)=0.5 fall=1
