@@ -1,13 +1,13 @@
-Eskora output trim at 1 mA without mismatch: the search at a shifted VREF, or every code's step
+Eskora output trim at 1 mA without mismatch: the search at a shifted VREF
 .include ../ip/eskora_ldo.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
-.param vdd=3.3 dvdd=1.2 range=0 iload=1m vref=1.2 sweep=0
+.param vdd=3.3 dvdd=1.2 range=0 iload=1m vref=1.2
 .include trim_pins.spice
 .option abstol=1e-14
-.csparam trim_range={range} trim_vin={vdd} trim_sweep={sweep}
+.csparam trim_range={range} trim_vin={vdd}
 
 * the pwl shapes are a power-up for the settling transient; op, ac and noise use the dc values
 vin vin 0 dc {vdd} pwl(0 0 20u {vdd})
@@ -41,11 +41,7 @@ else
       let err_pct = (v(vout)/v(nominal) - 1)*100
       print err_pct
       setcs bench_root = $ROOT
-      if trim_sweep = 1
-        source $ROOT/benches/trim_sweep.ngs
-      else
-        source $ROOT/benches/trim_search.ngs
-      end
+      source $ROOT/benches/trim_search.ngs
     end
   else
     * power-up with the bypass closed, in a process of its own, then the analysis from the nodesets

@@ -84,7 +84,7 @@ def main():
         simulate(supplies, ["psrr"], "range=0,1", "vdd=" + ",".join(str(v) for v in SUPPLIES))
         # benches that run both ranges themselves, or only the 2.5 V range
         simulate(single, ["model", "recovery"])
-        simulate(trim, ["trim"], "range=0,1", "sweep=1")
+        simulate(trim, ["dac"], "range=0,1")
 
     figure("psrr_frequency.png", "frequency (Hz)", "PSRR (dB)", log_x=True)
     for value, label in RANGES.items():
@@ -166,7 +166,7 @@ def main():
     # the sweep's lines: trim code N output_pct E
     figure("trim_codes.png", "trim code", "output error (%)")
     for value, label in RANGES.items():
-        with open(run_file(trim, "trim", value, "run.log")) as file:
+        with open(run_file(trim, "dac", value, "run.log")) as file:
             points = [(int(float(code)), float(error))
                       for code, error in re.findall(r"^trim code (\S+) output_pct (\S+)$", file.read(), re.M)]
         if len(points) != 64:

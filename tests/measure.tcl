@@ -32,11 +32,11 @@ set cases {
     {error    err_pct      trim_reff_off_27c {range 0 temp 125 e0 -1}       -1.0   0.001}
     {error    trimmed_err_pct trim_reff_off_27c {range 0 temp 125 e0 -1}    fails  {}}
     {trim     trimmed_code trim_linear       {range 1 e0 -1.276}            13     0.01}
-    {trim     trim_step_min_pct trim_linear  {range 0 sweep 1 kink 0.03}    0.1    0.001}
-    {trim     trim_step_max_pct trim_linear  {range 0 sweep 1 kink 0.03}    0.13   0.001}
-    {trim     trim_step_min_pct trim_linear  {range 1 sweep 1 kink -0.03}   0.07   0.001}
-    {trim     trim_step_max_pct trim_linear  {range 1 sweep 1 kink -0.03}   0.1    0.001}
-    {trim     trim_step_min_pct trim_reff_off_code {range 0 sweep 1}        fails  {}}
+    {dac      trim_step_min_pct dac_linear   {range 0 kink 0.03}            0.1    0.001}
+    {dac      trim_step_max_pct dac_linear   {range 0 kink 0.03}            0.13   0.001}
+    {dac      trim_step_min_pct dac_linear   {range 1 kink -0.03}           0.07   0.001}
+    {dac      trim_step_max_pct dac_linear   {range 1 kink -0.03}           0.1    0.001}
+    {dac      trim_step_min_pct dac_latch_held {range 0}                    fails  {}}
     {startup  settle_err_pct startup_step_1pct {range 0}                    1.0    0.001}
     {startup  settle_err_pct startup_step_1pct {range 1}                    1.0    0.001}
     {startup  settle_err_pct startup_step_1pct {range 0 reff_off 1}         fails  {}}
@@ -66,7 +66,7 @@ proc deck {root bench standin parameters} {
     close $file
     set lines {}
     foreach line [split $text \n] {
-        if {[regexp {^\.include\s+\S*(eskora_ldo|bias)\.spice} $line]} {
+        if {[regexp {^\.include\s+\S*(eskora_ldo|bias|fbdiv)\.spice} $line]} {
             lappend lines ".include [file join $root tests cases $standin.spice]"
         } elseif {[regexp {^\.include\s+(\S+)$} $line -> path] && [file pathtype $path] eq "relative"} {
             lappend lines ".include [file normalize [file join $root $folder [file dirname $bench] $path]]"
