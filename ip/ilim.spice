@@ -1,4 +1,4 @@
-.subckt ilim VIN GND VOUT SENSE FB VREF EN_H IBIAS
+.subckt ilim VIN GND VOUT SENSE FB VREF EN_H ENB_H IBIAS
 * pmos bias from the 2 uA sink of the bias block
 xmpb IBIAS IBIAS VIN VIN sg13_hv_pmos w=2u l=4u          ; unit, 2 uA
 xmoff IBIAS EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u       ; mirrors off while disabled
@@ -44,9 +44,14 @@ xmpto vint pth VIN VIN sg13_hv_pmos w=2u l=2u            ; a tenth of the thresh
 xci1 vint VIN cap_cmim w=50u l=50u                       ; two units, 7.5 pF, 83 deg into a short at ff_cold
 xci2 vint VIN cap_cmim w=50u l=50u
 
+* start-up from the limiting state: vint waits at GND while disabled, so at enable xmt holds FB high
+* and vint rises into the limit before the pass device conducts
+xmhold vint ENB_H GND GND sg13_hv_nmos w=1u l=0.45u       ; 7.5 pF to GND well inside the disabled time
+
 * excess into FB, degenerated so the loop gain is set by rt
 xmt FB vint ts VIN sg13_hv_pmos w=20u l=1u
-xrt VIN ts GND rppd w=2u l=154u                          ; 20 kohm, up to 90 uA at VIN 2.9 V
+xrt tsup ts GND rppd w=2u l=154u                         ; 20 kohm, up to 90 uA at VIN 2.9 V
+xmtsw tsup ENB_H VIN VIN sg13_hv_pmos w=10u l=0.45u      ; no current into FB while disabled, under 1% of rt
 
 * wire estimates
 cw_ns ns GND 10f
