@@ -35,13 +35,31 @@ meas tran vout_before avg v(vout) from=265u to=270u
 meas tran vout_dropout avg v(vout) from=370u to=380u
 meas tran vout_final avg v(vout) from=580u to=600u
 meas tran vout_peak max v(vout) from=380u to=600u
-let dropout_low_pct = (vout_dropout/vout_before - 1)*100
-let overshoot_pct = (vout_peak/vout_final - 1)*100
-* the last time after the edge that VOUT is more than 0.1% from its final value
+
+* the last time after the edge that VOUT is more than 0.1% from its final value; a failed meas
+* leaves the vector as it was, so t_back starts at 0, outside the window
+let t_back = 0
 let outside = abs(v(vout)/vout_final - 1) - 0.001
 meas tran t_back when outside=0 cross=last from=380u to=600u
-let recovery_us = (t_back - 380u)*1e6
-print dropout_low_pct overshoot_pct recovery_us
+
+* dropout as the dropout bench reads it, VOUT 1% below its regulated value
+let dropout_low_pct = (vout_dropout/vout_before - 1)*100
+print dropout_low_pct
+
+* an if on a missing vector takes its else branch, so the figures sit in the then branch
+if dropout_low_pct le -1
+  let overshoot_pct = (vout_peak/vout_final - 1)*100
+  print overshoot_pct
+  if t_back gt 380u and t_back lt 580u
+    let recovery_us = (t_back - 380u)*1e6
+    print recovery_us
+  else
+    echo "recovery: VOUT does not stay within 0.1% of its final value over the last 20 us"
+  end
+else
+  echo "recovery: VOUT fell less than 1% in the dip, so the regulator never entered dropout"
+end
+
 * the waveform for the datasheet
 linearize v(vout) v(vin)
 wrdata recovery_curve.txt v(vout) v(vin)
