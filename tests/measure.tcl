@@ -48,7 +48,13 @@ set cases {
     {iq       iq_ua        iq_100ua          {range 0}                      100.0  0.5}
     {recovery overshoot_pct recovery_ring    {}                             1.958  0.03}
     {recovery recovery_us  recovery_ring     {}                             71.0   0.5}
+    {recovery dropout_low_pct recovery_ring  {}                             -12.027 0.03}
     {recovery recovery_us  output_plus_1pct  {}                             fails  {}}
+    {recovery dropout_low_pct recovery_in_regulation {}                     -0.501 0.01}
+    {recovery overshoot_pct recovery_in_regulation {}                       fails  {}}
+    {recovery recovery_us  recovery_in_regulation {}                        fails  {}}
+    {recovery overshoot_pct recovery_oscillating {}                         0.5    0.005}
+    {recovery recovery_us  recovery_oscillating {}                          fails  {}}
     {bias     t_start_us   bias_one_microsecond {}                         {3.0 0.0} 0.1}
     {review/loop_double voltage_pm_deg loop_45deg_loaded {}                  45.36  0.5}
     {review/loop_double double_pm_deg  loop_45deg_loaded {}                  45.36  0.5}
