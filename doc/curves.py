@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 
 import matplotlib
 
@@ -18,6 +19,17 @@ import matplotlib.pyplot as plot
 CONFIG = "signoff/eskora.toml"
 SUPPLIES = [2.9, 3.05, 3.2, 3.35, 3.5, 3.6]
 RANGES = {"0": "1.8 V range", "1": "2.5 V range"}
+MODEL_FIT = "benches/model_fit.tcl"
+# the band of the model bench's settling figure
+SETTLING_BAND = 10e-6
+
+# the settling time of a start-up record, as the model bench reads it
+SETTLING = """source [lindex $argv 0]
+set file [open [lindex $argv 1]]
+set text [read $file]
+close $file
+puts [lindex [settling [columns $text] [lindex $argv 2]] 1]
+"""
 
 
 def simulate(out, benches, *conditions):
@@ -70,6 +82,40 @@ def save(name):
     plot.tight_layout()
     plot.savefig(os.path.join("doc", name))
     plot.close()
+
+
+def settling(record):
+    with tempfile.TemporaryDirectory() as folder:
+        script = os.path.join(folder, "settling.tcl")
+        with open(script, "w") as file:
+            file.write(SETTLING)
+        result = subprocess.run(["tclsh", script, MODEL_FIT, record, str(SETTLING_BAND)],
+                                capture_output=True, text=True)
+    if result.returncode != 0:
+        reason = (result.stderr.strip().splitlines() or [f"tclsh exited with {result.returncode}"])[0]
+        sys.exit(f"curves: no settling time from {record}: {reason}")
+    try:
+        return float(result.stdout)
+    except ValueError:
+        sys.exit(f"curves: the settling of {record} gave '{result.stdout.strip()}', not a time")
+
+
+def draw_filter_settling(single):
+    # the model's start-up records: time after enable, VOUT, BYP
+    figure("filter_settling.png", "time after enable (ms)", "VOUT less its final value (uV)")
+    plot.axhspan(-SETTLING_BAND * 1e6, SETTLING_BAND * 1e6, color="0.85")
+    for value, label in RANGES.items():
+        record = os.path.join(single, "spec", "model", "tt", f"record_range{value}.txt")
+        time, vout, bypass = table(record)
+        settle = settling(record)
+        tail = vout[len(vout) - len(vout) // 10:]
+        final = sum(tail) / len(tail)
+        # from the bypass's opening on, where the filter alone holds REFF
+        opened = next(k for k in range(1, len(bypass)) if bypass[k] == 0 and bypass[k - 1] == 1)
+        legend = f"{label}, 1 mA, within {SETTLING_BAND * 1e6:.0f} uV {settle * 1e3:.1f} ms after BYP opens"
+        line, = plot.plot([t * 1e3 for t in time[opened:]], [(v - final) * 1e6 for v in vout[opened:]], label=legend)
+        plot.axvline((time[opened] + settle) * 1e3, color=line.get_color(), linestyle="--", linewidth=1)
+    save("filter_settling.png")
 
 
 def main():
@@ -152,16 +198,7 @@ def main():
     plot.plot([w[0] for w in window], [w[1] for w in window], label="VOUT, 2.5 V range, 20 mA")
     save("dropout_recovery.png")
 
-    # the model's start-up records: time after enable, VOUT, BYP
-    figure("filter_settling.png", "time after enable (ms)", "VOUT less its final value (uV)")
-    for value, label in RANGES.items():
-        time, vout, bypass = table(os.path.join(single, "spec", "model", "tt", f"record_range{value}.txt"))
-        tail = vout[len(vout) - len(vout) // 10:]
-        final = sum(tail) / len(tail)
-        # from the bypass's opening on, where the filter alone holds REFF
-        opened = next(k for k in range(1, len(bypass)) if bypass[k] == 0 and bypass[k - 1] == 1)
-        plot.plot([t * 1e3 for t in time[opened:]], [(v - final) * 1e6 for v in vout[opened:]], label=label + ", 1 mA")
-    save("filter_settling.png")
+    draw_filter_settling(single)
 
     # the sweep's lines: trim code N output_pct E
     figure("trim_codes.png", "trim code", "output error (%)")
