@@ -32,6 +32,11 @@ set cases {
     {error    err_pct      trim_reff_off_27c {range 0 temp 125 e0 -1}       -1.0   0.001}
     {error    trimmed_err_pct trim_reff_off_27c {range 0 temp 125 e0 -1}    fails  {}}
     {trim     trimmed_code trim_linear       {range 1 e0 -1.276}            13     0.01}
+    {inrush   startup_peak_ma inrush_pulses  {range 0 first 0.04 second 0.05} 50.0 0.1}
+    {inrush   startup_peak_ma inrush_pulses  {range 1 first 0.05 second 0.04} 50.0 0.1}
+    {inrush   range_peak_ma inrush_pulses    {range 0 rise 0.07}            70.0   0.1}
+    {inrush   range_peak_ma inrush_pulses    {range 1}                      fails  {}}
+    {inrush   startup_peak_ma inrush_pulses  {range 0 low 5}                fails  {}}
     {dac      trim_step_min_pct dac_linear   {range 0 kink 0.03}            0.1    0.001}
     {dac      trim_step_max_pct dac_linear   {range 0 kink 0.03}            0.13   0.001}
     {dac      trim_step_min_pct dac_linear   {range 1 kink -0.03}           0.07   0.001}
