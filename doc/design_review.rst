@@ -216,8 +216,12 @@ off, and ran single benches on the schematic at tt, ff_cold, ss_hot and ss_cold.
        when RANGE rises while enabled, because REFF reaches VREF within 3 to 5 us and the limit
        integrator needs microseconds to act.
      - degrades
-     - Not built yet; open in signoff/pending as startup_current.
-     - None yet.
+     - The limit integrator waits at GND while disabled, and a PMOS switch cuts its injection into FB,
+       so at enable FB is held high and vint rises into the limit before the pass device conducts.
+       The start-up peak is 26.0 to 40.1 mA at every corner, both ranges, 0 and 20 mA, against 219 to
+       376 mA before. The RANGE rise is not changed: 96 to 345 mA, open in signoff/pending as
+       range_current. The hard short still peaks at 110 to 378 mA (fast_clamp).
+     - inrush, rows startup_peak and range_peak (stretch), every corner; short at every corner.
    * - S2
      - The start-up bench takes its final value from a second copy whose bypass opens at the same
        time, so a step frozen on Cf is common to both and reads about 0.

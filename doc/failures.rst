@@ -384,3 +384,41 @@ well to its source, tried on the extracted netlist only, passed 30 and 29 of 30 
 step; it needs its own n-well in rfilt's layout, which has not been drawn. A whole-circuit power-up
 at ss_cold with 20 mA stops the same way at the bypass edge in about 1 of 20 first tries, starting in
 the BYP level-shifter latch; settle.sh's tighter second try passes it.
+
+Clock of the sequencer decks
+----------------------------
+The func and startup decks drove CLK as an analog pulse with 1 ns edges through 1 kohm into the
+sequencer's input bridge. After every edge ngspice cut its step to a tenth of the edge and grew it
+again, so a 300 us run of func took about 18,800 time points, 60 a clock cycle, and 135 CPU-seconds
+at tt. The clock is now a digital oscillator (d_osc) on the sequencer's input, gated off after
+clock_cycles edges for the review runs, and the maximum step is 0.5 us. The same run takes 2,100
+points and 33 CPU-seconds, and func and startup print the same figures to five digits (tt, both
+ranges).
+
+Trim step sweep
+---------------
+The step rows first read every code of the range in the whole regulator, each in a copy of the deck
+that started from the last code's solution: 63 copies a run and 128 CPU-seconds, 1,278 in the check.
+One dc sweep of the code in place of the copies took 150 to 440 CPU-seconds a run, because each code
+flips latches under Newton from the last point. The steps are set by the divider and the DAC alone,
+so benches/dac.sp simulates fbdiv and the DAC latches with FB held by an ideal loop, and solves each
+code from nodesets that put every latch in the state its input sets (alterparam and reset). Ten runs
+take 138 CPU-seconds. At every corner and range its smallest and largest steps agree with the whole
+regulator's within 0.0011% (0.0864 to 0.1322% against 0.0856 to 0.1322%, run "check" of the earlier
+bench).
+
+Start-up at the current limit
+-----------------------------
+At enable the limit integrator sat at VIN, so the error amplifier took GATE to its floor and the pass
+device drove 219 mA (tt) to 376 mA (ff_cold) into the empty output for about 5 us. The integrator now
+waits at GND while disabled, with no current into FB, and the pass current at enable stays at 26 to
+40 mA (inrush bench, every corner, both ranges, 0 and 20 mA).
+
+The start-up deck was the first home of the new row, run at 0 and 20 mA as well. Two of its 30 runs
+(ss_cold and ss_hot, 20 mA, 2.5 V range) printed "time reversal in Icarus Shim VPI" at 172 us: a
+step that ended on a clock edge, which the sequencer had already taken, was rejected after the
+bypass opened. A slower BYP bridge, a tighter tolerance, a file-driven clock and a clock stopped
+after the bypass opened each left one of the two failing. The peaks are now read in benches/inrush.sp,
+which has no sequencer: RDY closes BYP through a smooth behavioural source, as the sequencer's
+asynchronous set does, and it opens at 172 us. With BYP closed at the EN edge instead, one run
+(ss_cold, 0 mA, 2.5 V range) stopped with a time step too small at the pass device's turn-on.
