@@ -32,7 +32,7 @@ egate GATE GND lagged GND 1
 esense SENSE GND GATE 0 1
 rpass VIN VOUT 1meg
 .ends pass
-.subckt ilim VIN GND VOUT SENSE FB VREF EN_H ILIMB
+.subckt ilim VIN GND VOUT SENSE FB VREF EN_H ENB_H ILIMB
 gintegrate GND held SENSE GND 1
 rleak held GND 1meg
 chold held GND 159.15n
