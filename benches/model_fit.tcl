@@ -74,19 +74,16 @@ proc fit_line {xs ys} {
     return [list $a $b]
 }
 
-# least squares y = c0 + c1 sqrt(x) + c2 x, by the normal equations, returns {c0 c1 c2}
-proc fit_root {xs ys} {
-    set n [llength $xs]
-    if {$n < 3 || $n != [llength $ys]} {
-        error "the root fit needs three or more points, given [llength $xs] x and [llength $ys] y"
+# least squares in three basis functions: rows of {b0 b1 b2 y}, returns {c0 c1 c2}
+proc fit_three {rows} {
+    if {[llength $rows] < 3} {
+        error "a three-term fit needs three or more points, given [llength $rows]"
     }
     set m [lrepeat 3 [lrepeat 3 0.0]]
     set v [lrepeat 3 0.0]
-    foreach x $xs y $ys {
-        if {$x < 0} {
-            error "the root fit was given a negative x ($x)"
-        }
-        set basis [list 1.0 [expr {sqrt($x)}] $x]
+    foreach row $rows {
+        lassign $row b0 b1 b2 y
+        set basis [list $b0 $b1 $b2]
         for {set i 0} {$i < 3} {incr i} {
             lset v $i [expr {[lindex $v $i] + [lindex $basis $i] * $y}]
             for {set j 0} {$j < 3} {incr j} {
@@ -95,6 +92,36 @@ proc fit_root {xs ys} {
         }
     }
     return [solve3 $m $v]
+}
+
+# least squares y = c0 + c1 sqrt(x) + c2 x, returns {c0 c1 c2}
+proc fit_root {xs ys} {
+    if {[llength $xs] < 3 || [llength $xs] != [llength $ys]} {
+        error "the root fit needs three or more points, given [llength $xs] x and [llength $ys] y"
+    }
+    set rows {}
+    foreach x $xs y $ys {
+        if {$x < 0} {
+            error "the root fit was given a negative x ($x)"
+        }
+        lappend rows [list 1.0 [expr {sqrt($x)}] $x $y]
+    }
+    return [fit_three $rows]
+}
+
+# least squares y = c0 + c1 x + c2 x^2, returns {c0 c1 c2}
+proc fit_quadratic {xs ys} {
+    if {[llength $xs] < 3 || [llength $xs] != [llength $ys]} {
+        error "the quadratic fit needs three or more points, given [llength $xs] x and [llength $ys] y"
+    }
+    set rows {}
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "a point of the quadratic fit is no number: '$x' '$y'"
+        }
+        lappend rows [list 1.0 $x [expr {$x * $x}] $y]
+    }
+    return [fit_three $rows]
 }
 
 # Gaussian elimination with partial pivoting on a 3 by 3 system
@@ -107,7 +134,7 @@ proc solve3 {m v} {
             }
         }
         if {abs([lindex $m $pivot $column]) < 1e-300} {
-            error "the root fit is singular"
+            error "the three-term fit is singular"
         }
         set swap [lindex $m $column]; lset m $column [lindex $m $pivot]; lset m $pivot $swap
         set swap [lindex $v $column]; lset v $column [lindex $v $pivot]; lset v $pivot $swap
@@ -283,4 +310,152 @@ proc fit_divider {points_18 points_25} {
     }
     lassign [fit_line $codes $feet] fixed lsb
     return [list {*}$above [expr {$sum / [llength $strings]}] $fixed $lsb]
+}
+
+# Pass current at the onset of the current limit, from a sweep of the pass gate with the output held
+# at vout, 5% low, and FB held by a source. Rows are {gate ipass ifb}, ifb being the limit's current
+# into FB. The onset is where ifb first reaches the current that lifts FB from the divider's own level
+# at that output, through the divider's Thevenin resistance, to where the error amplifier holds it at
+# that gate.
+proc limit_onset {rows reff gate_0 gain vout r_above r_divider} {
+    foreach value [list $reff $gate_0 $gain $vout $r_above $r_divider] {
+        if {![string is double -strict $value]} {
+            error "a limit constant is no number: '$value'"
+        }
+    }
+    if {$gain <= 0 || $r_above <= 0 || $r_divider <= $r_above} {
+        error "the limit needs a positive gain and a divider tap, given $gain, $r_above and $r_divider"
+    }
+    set tap [expr {$vout * (1.0 - $r_above / $r_divider)}]
+    set r_thevenin [expr {$r_above * ($r_divider - $r_above) / $r_divider}]
+    if {[llength $rows] < 2} {
+        error "the limit sweep needs two or more points, given [llength $rows]"
+    }
+    set previous {}
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "a limit point needs gate, pass current and FB current: '$row'"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "a limit value is no number: '$row'"
+            }
+        }
+        lassign $row gate ipass ifb
+        set excess [expr {$ifb - ($reff + ($gate - $gate_0) / $gain - $tap) / $r_thevenin}]
+        if {$previous ne "" && [lindex $previous 1] < 0 && $excess >= 0} {
+            lassign $previous ipass0 excess0
+            return [expr {$ipass0 + ($ipass - $ipass0) * (0 - $excess0) / ($excess - $excess0)}]
+        }
+        set previous [list $ipass $excess]
+    }
+    error "the limit's current into FB never reaches what holds the loop in the sweep"
+}
+
+# The current limit of the load: the lowest onset over the ranges, each a {ipass vout} pair less
+# the divider's current at that output.
+proc current_limit {onsets r_divider} {
+    if {![string is double -strict $r_divider] || $r_divider <= 0} {
+        error "the divider resistance must be a positive number, given '$r_divider'"
+    }
+    if {[llength $onsets] == 0} {
+        error "no limit onsets"
+    }
+    set lowest {}
+    foreach onset $onsets {
+        if {[llength $onset] != 2} {
+            error "a limit onset needs pass current and output: '$onset'"
+        }
+        lassign $onset ipass vout
+        if {![string is double -strict $ipass] || ![string is double -strict $vout]} {
+            error "a limit onset is no number: '$onset'"
+        }
+        set load [expr {$ipass - $vout / $r_divider}]
+        if {$lowest eq "" || $load < $lowest} {
+            set lowest $load
+        }
+    }
+    if {$lowest <= 0} {
+        error "the current limit comes out at $lowest A"
+    }
+    return $lowest
+}
+
+# Quiescent current of the blocks, without the pass current that feeds the divider and ilim's sense
+# level shift: the mean over the ranges' no-load points, each {input current, vout}.
+proc quiescent {points r_divider i_shift} {
+    foreach value [list $r_divider $i_shift] {
+        if {![string is double -strict $value]} {
+            error "a quiescent constant is no number: '$value'"
+        }
+    }
+    if {$r_divider <= 0} {
+        error "the divider resistance must be positive, given $r_divider"
+    }
+    if {[llength $points] == 0} {
+        error "no no-load points"
+    }
+    set sum 0.0
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "a no-load point needs input current and output: '$point'"
+        }
+        lassign $point current vout
+        if {![string is double -strict $current] || ![string is double -strict $vout]} {
+            error "a no-load point is no number: '$point'"
+        }
+        set sum [expr {$sum + $current - $vout / $r_divider - $i_shift}]
+    }
+    set mean [expr {$sum / [llength $points]}]
+    if {$mean <= 0} {
+        error "the blocks' quiescent current comes out at $mean A"
+    }
+    return $mean
+}
+
+# The circuit of a bench deck, for a deck of the model bench: the lines between the title and the
+# control section, without the model libraries and cell files, which the bench's header and netlist
+# give, and without the parameters in names, which the corner sets.
+proc deck_circuit {text names} {
+    set lines [lrange [split $text \n] 1 end]
+    set names [string tolower $names]
+    set circuit {}
+    set ended 0
+    foreach line $lines {
+        set first [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {$first eq ".control"} {
+            set ended 1
+            break
+        }
+        if {$first eq ".end" || $first eq ".endc"} {
+            error "the deck ends before its control section"
+        }
+        if {$first eq ".include" || $first eq ".lib"} {
+            continue
+        }
+        if {$first eq ".param"} {
+            set kept {}
+            foreach assignment [lrange [regexp -all -inline {\S+} $line] 1 end] {
+                if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $assignment -> name value]} {
+                    error "a .param line that is not name=value pairs: '$line'"
+                }
+                if {[string tolower $name] ni $names} {
+                    lappend kept $assignment
+                }
+            }
+            if {[llength $kept] > 0} {
+                lappend circuit ".param [join $kept]"
+            }
+            continue
+        }
+        lappend circuit $line
+    }
+    if {!$ended} {
+        error "the deck has no control section"
+    }
+    set circuit [string trim [join $circuit \n]]
+    if {$circuit eq ""} {
+        error "the deck has no circuit before its control section"
+    }
+    return $circuit
 }
