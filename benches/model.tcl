@@ -63,6 +63,27 @@ venb enb_source 0 0
 renb enb_source enb_h 1k
 xbias vin 0 en_h enb_h rdy_h iota ifilt ilimb bias"
 
+# V_READY: VIN at which RDY_H rises in a dc sweep up from 1.5 V, the bias block enabled from VIN
+set log [simulate ready "
+vin vin 0 $vdd
+ren vin en_h 1k
+renb enb_h 0 1k
+xbias vin 0 en_h enb_h rdy_h vin vin vin bias
+.control
+dc vin 1.5 $vdd 2m
+let ready = v(rdy_h) - 0.5*v(vin)
+meas dc v_ready find v(vin) when ready=0 rise=last
+let ready_top = ready\[length(ready) - 1\]
+print ready_top
+.endc"]
+set found [figures $log]
+if {[catch {figure $found v_ready} v_ready]} {
+    fail "RDY_H did not rise between 1.5 and $vdd V, see [file join $work ready run.log]"
+}
+if {[figure $found ready_top] <= 0} {
+    fail "RDY_H is low at VIN $vdd V, see [file join $work ready run.log]"
+}
+
 # divider at a few dac codes on each range, the switch gates at VIN
 set divider_codes {1 32 63 95 127}
 set sources {}
@@ -126,9 +147,17 @@ print i_sense_shift
 .endc"]
 set i_shift [figure [figures $log] i_sense_shift]
 
-# pass device: source-gate voltage against current at each range's output
+# pass device: source-gate voltage against current at each range's output; on the first, the
+# conductance at a 0.15 V drop against drive for dropout
+set drop 0.15
+set conductance_sweep "alter vout dc=[expr {$vdd - $drop}]
+alter vsense dc=[expr {$vdd - $drop}]
+dc vgate [expr {$vdd - 1.0}] 0 -10m
+let conductance = i(vout)/$drop
+wrdata conductance.txt conductance"
 set vsg_points {}
 foreach {range vout} $nominal {
+    set extra [expr {$range == 0 ? $conductance_sweep : ""}]
     set log [simulate pass$range "
 vin vin 0 $vdd
 vgate gate 0 [expr {$vdd - 0.5}]
@@ -140,12 +169,7 @@ dc vgate $vdd [expr {$vdd - 2.0}] -2m
 let ipass = i(vout)
 let vsg = $vdd - v(gate)
 wrdata pass.txt ipass vsg
-op
-alter vgate dc=0
-alter vout dc=[expr {$vdd - 0.1}]
-op
-let r_on = 0.1/i(vout)
-print r_on
+$extra
 .endc"]
     set file [open [file join $work pass$range pass.txt]]
     set rows [columns [read $file]]
@@ -159,7 +183,6 @@ print r_on
         set current [expr {$load + $vout / $r_divider + $i_shift}]
         lappend vsg_points $current [interpolate $table $current]
     }
-    set r_on [figure [figures $log] r_on]
 }
 set currents {}
 set vsgs {}
@@ -168,8 +191,19 @@ foreach {current vsg} $vsg_points {
     lappend vsgs $vsg
 }
 lassign [fit_root $currents $vsgs] vsg_0 vsg_sqrt vsg_linear
+set file [open [file join $work pass0 conductance.txt]]
+set rows [columns [read $file]]
+close $file
+set drives {}
+set conductances {}
+foreach row $rows {
+    lappend drives [expr {$vdd - [lindex $row 0]}]
+    lappend conductances [lindex $row 1]
+}
+lassign [fit_quadratic $drives $conductances] g_on_0 g_on_1 g_on_2
 
-# OTA and follower with its bias block, loaded by the pass device, FB swept about REFF
+# OTA and follower with its bias block, loaded by the pass device, FB swept about REFF, then GATE
+# with FB 0.1 V below REFF, as in dropout
 set log [simulate ota "
 $enabled_bias
 rifilt vin ifilt 100k
@@ -183,7 +217,12 @@ xpass vin gate vout sense pass
 .control
 dc vfb 1.17 1.23 0.2m
 wrdata ota.txt v(gate)
+alter vfb dc=1.1
+op
+let gate_lowest = v(gate)
+print gate_lowest
 .endc"]
+set gate_lowest [figure [figures $log] gate_lowest]
 set file [open [file join $work ota ota.txt]]
 set rows [columns [read $file]]
 close $file
@@ -200,29 +239,64 @@ foreach row $rows {
 }
 lassign [fit_line $fbs $gates] gate_0 gain
 
-# reference filter fed by the bias block and loaded by the error amplifier: the step on REFF as the
-# bypass opens, read 100 us after, then from the operating point the offset of REFF, the resistance
-# at 1 mHz and the capacitance from the corner
+# current limit: the pass gate swept with the output 5% low, where the limit bench reads the onset,
+# and FB held by a source; a coarse sweep finds the gate and a fine one reads the current
+set control {}
+foreach {range vout} $nominal {
+    append control "alter vout dc=[expr {0.95 * $vout}]
+dc vgate [expr {$vdd - 0.5}] 0 -10m
+let ifb = i(vfb)
+meas dc gate_near find v(gate) when ifb=2u rise=1
+let gate_top = gate_near + 0.03
+let gate_bottom = gate_near - 0.03
+dc vgate \$&gate_top \$&gate_bottom -0.5m
+let ipass = i(vout)
+let ifb = i(vfb)
+wrdata limit$range.txt ipass ifb
+"
+}
+simulate limit "
+$enabled_bias
+riota vin iota 100k
+rifilt vin ifilt 100k
+vgate gate 0 [expr {$vdd - 0.5}]
+vout vout 0 1.8
+xpass vin gate vout sense pass
+vfb fb 0 1.2
+vref vref 0 1.2
+xilim vin 0 vout sense fb vref en_h ilimb ilim
+.control
+$control.endc"
+set onsets {}
+foreach {range vout} $nominal {
+    set file [open [file join $work limit limit$range.txt]]
+    set rows [columns [read $file]]
+    close $file
+    # wrdata writes the sweep with each vector: gate, ipass, gate, ifb
+    set table {}
+    foreach row $rows {
+        lappend table [list [lindex $row 0] [lindex $row 1] [lindex $row 3]]
+    }
+    set r_above [expr {$range ? $r_above_25 : $r_above_18}]
+    set onset [limit_onset $table 1.2 $gate_0 $gain [expr {0.95 * $vout}] $r_above $r_divider]
+    lappend onsets [list $onset [expr {0.95 * $vout}]]
+}
+set i_limit [current_limit $onsets $r_divider]
+
+# reference filter fed by the bias block and loaded by the error amplifier, the filter bench's own
+# circuit: the step on REFF as the bypass opens, read 100 us after, then from the operating point the
+# offset of REFF, the resistance at 1 mHz and the capacitance from the corner
+set file [open $env(SIGNOFF_HEADER)]
+set corner_parameters {}
+foreach {line name} [regexp -all -inline -line {^\.param\s+(\w+)=} [read $file]] {
+    lappend corner_parameters $name
+}
+close $file
+set file [open [file join $root benches filter.sp]]
+set filter_circuit [deck_circuit [read $file] $corner_parameters]
+close $file
 set log [simulate filter "
-.option abstol=1e-14
-vin vin 0 dc $vdd pwl(0 0 20u $vdd)
-vref ref 0 1.2 ac 1
-rref ref refin 10k
-ven en_source 0 $vdd
-ren en_source en_h 1k
-venb enb_source 0 0
-renb enb_source enb_h 1k
-xbias vin 0 en_h enb_h rdy_h iota ifilt ilimb bias
-crdy rdy_h 0 5f
-rilim vin ilimb 100k
-vbyp byp_source 0 dc 0 pwl(0 0 100u 0 100.001u $vdd 300u $vdd 300.001u 0)
-rbyp byp_source byp 1k
-vbypb bypb_source 0 dc $vdd pwl(0 $vdd 100u $vdd 100.001u 0 300u 0 300.001u $vdd)
-rbypb bypb_source bypb 1k
-xdut vin 0 refin reff byp bypb ifilt rfilt
-xota vin 0 reff refin gate en_h iota ota
-cgate gate vin 10p
-iinject 0 reff dc 0 ac 0
+$filter_circuit
 .control
 if \$?settled
   * Newton from the nodesets can need more than the default 100 iterations
@@ -276,6 +350,7 @@ close $file
 set end_trims {-32 31}
 set transistor {}
 set transistor_trimmed {}
+set no_load {}
 foreach {range vout} $nominal {
     set trimmed {}
     foreach trim $end_trims {
@@ -316,6 +391,8 @@ if \$?settled
   if abs(v(xdut.reff) - v(vref)) gt 1e-4
     echo \"settle: REFF is more than 0.1 mV from VREF, so the operating point is not the true one\"
   else
+    let iq_input = -i(vin)
+    print iq_input
     * small steps, because a 5 mA step let the continuation jump to a second solution at ff_hot
     dc iload 0 20m 0.25m
     wrdata regulator.txt v(vout)
@@ -344,6 +421,7 @@ end
         lappend transistor [interpolate $rows $load]
     }
     set found [figures $log]
+    lappend no_load [list [figure $found iq_input] [lindex $rows 0 1]]
     foreach trim $end_trims {
         set code [dac_code $range $trim]
         if {[catch {figure $found vout_code_$code} value]} {
@@ -353,11 +431,17 @@ end
     }
 }
 
+# IQ_0: the input current at the regulator's no-load point, as the iq bench reads it, less the pass
+# current that feeds the divider and the sense level shift
+set iq_0 [quiescent $no_load $r_divider $i_shift]
+
 # the model with the fitted parameters
 set parameters [list VDD $vdd R_ABOVE_18 $r_above_18 R_ABOVE_25 $r_above_25 R_STRING $r_string \
-    R_FOOT_FIXED $r_foot_fixed R_FOOT_LSB $r_foot_lsb I_SENSE_SHIFT $i_shift GATE_0 $gate_0 \
-    GAIN $gain VSG_0 $vsg_0 VSG_SQRT $vsg_sqrt VSG_LINEAR $vsg_linear R_ON $r_on \
-    R_FILTER $r_filter C_FILTER $c_filter V_INJECT $v_inject V_OFFSET $v_offset]
+    R_FOOT_FIXED $r_foot_fixed R_FOOT_LSB $r_foot_lsb I_SENSE_SHIFT $i_shift \
+    VSG_REFF [expr {$vdd - $gate_0}] GAIN $gain VSG_0 $vsg_0 VSG_SQRT $vsg_sqrt \
+    VSG_LINEAR $vsg_linear GATE_LOW $gate_lowest G_ON_0 $g_on_0 G_ON_1 $g_on_1 G_ON_2 $g_on_2 \
+    I_LIMIT $i_limit R_FILTER $r_filter C_FILTER $c_filter V_INJECT $v_inject V_OFFSET $v_offset \
+    IQ_0 $iq_0 V_READY $v_ready]
 set options {}
 foreach {name value} $parameters {
     puts "fit $name $value"

@@ -11,16 +11,22 @@ module model_tb;
     parameter real R_FOOT_FIXED = 48.0;
     parameter real R_FOOT_LSB = 105.0;
     parameter real I_SENSE_SHIFT = 1.0e-6;
-    parameter real GATE_0 = 2.0;
+    parameter real VSG_REFF = 0.68;
     parameter real GAIN = 40.0;
     parameter real VSG_0 = 0.6;
     parameter real VSG_SQRT = 5.0;
     parameter real VSG_LINEAR = 0.0;
-    parameter real R_ON = 8.0;
+    parameter real GATE_LOW = 0.93;
+    parameter real G_ON_0 = -0.18;
+    parameter real G_ON_1 = 0.27;
+    parameter real G_ON_2 = -0.032;
+    parameter real I_LIMIT = 0.040;
     parameter real R_FILTER = 225.0e6;
     parameter real C_FILTER = 75.0e-12;
     parameter real V_INJECT = 0.0;
     parameter real V_OFFSET = 0.0;
+    parameter real IQ_0 = 88.0e-6;
+    parameter real V_READY = 2.47;
     parameter real RECORD_MS = 150.0;     // about seven filter time constants at ss_hot (22 ms)
     parameter real SAMPLE_US = 10.0;
 
@@ -43,9 +49,10 @@ module model_tb;
     eskora_ldo_model #(
         .R_ABOVE_18(R_ABOVE_18), .R_ABOVE_25(R_ABOVE_25), .R_STRING(R_STRING),
         .R_FOOT_FIXED(R_FOOT_FIXED), .R_FOOT_LSB(R_FOOT_LSB), .I_SENSE_SHIFT(I_SENSE_SHIFT),
-        .GATE_0(GATE_0), .GAIN(GAIN), .VSG_0(VSG_0), .VSG_SQRT(VSG_SQRT), .VSG_LINEAR(VSG_LINEAR),
-        .R_ON(R_ON), .R_FILTER(R_FILTER), .C_FILTER(C_FILTER), .V_INJECT(V_INJECT),
-        .V_OFFSET(V_OFFSET)
+        .VSG_REFF(VSG_REFF), .GAIN(GAIN), .VSG_0(VSG_0), .VSG_SQRT(VSG_SQRT), .VSG_LINEAR(VSG_LINEAR),
+        .GATE_LOW(GATE_LOW), .G_ON_0(G_ON_0), .G_ON_1(G_ON_1), .G_ON_2(G_ON_2), .I_LIMIT(I_LIMIT),
+        .R_FILTER(R_FILTER), .C_FILTER(C_FILTER), .V_INJECT(V_INJECT), .V_OFFSET(V_OFFSET),
+        .IQ_0(IQ_0), .V_READY(V_READY)
     ) model (
         .VIN(vin), .VREF(vref), .ILOAD(iload), .EN(enable), .RANGE(range_25), .BYP(bypass),
         .TRIM(sequenced[6:0]), .VOUT(vout), .IQ(iq), .RDY(ready)
