@@ -239,47 +239,43 @@ foreach row $rows {
 }
 lassign [fit_line $fbs $gates] gate_0 gain
 
-# current limit: the pass gate swept with the output 5% low, where the limit bench reads the onset,
-# and FB held by a source; a coarse sweep finds the gate and a fine one reads the current
-set control {}
-foreach {range vout} $nominal {
-    append control "alter vout dc=[expr {0.95 * $vout}]
-dc vgate [expr {$vdd - 0.5}] 0 -10m
-let ifb = i(vfb)
-meas dc gate_near find v(gate) when ifb=2u rise=1
-let gate_top = gate_near + 0.03
-let gate_bottom = gate_near - 0.03
-dc vgate \$&gate_top \$&gate_bottom -0.5m
-let ipass = i(vout)
-let ifb = i(vfb)
-wrdata limit$range.txt ipass ifb
-"
-}
+# current limit: the pass gate swept with the output 5% low on each range, where the limit bench
+# reads the onset, and FB held by a source. One nested sweep, because a fresh operating point for
+# the second range needs source stepping and costs more than the sweep.
+set vout_18 [expr {0.95 * 1.8}]
+set vout_25 [expr {0.95 * 2.5}]
 simulate limit "
 $enabled_bias
 riota vin iota 100k
 rifilt vin ifilt 100k
-vgate gate 0 [expr {$vdd - 0.5}]
-vout vout 0 1.8
+vgate gate 0 [expr {$vdd - 1.0}]
+vout vout 0 $vout_18
 xpass vin gate vout sense pass
 vfb fb 0 1.2
 vref vref 0 1.2
 xilim vin 0 vout sense fb vref en_h ilimb ilim
 .control
-$control.endc"
+dc vgate [expr {$vdd - 1.0}] [expr {$vdd - 2.0}] -2m vout $vout_18 $vout_25 [expr {$vout_25 - $vout_18}]
+let ipass = i(vout)
+let ifb = i(vfb)
+wrdata limit.txt ipass ifb v(vout)
+.endc"
+set file [open [file join $work limit limit.txt]]
+set rows [columns [read $file]]
+close $file
 set onsets {}
 foreach {range vout} $nominal {
-    set file [open [file join $work limit limit$range.txt]]
-    set rows [columns [read $file]]
-    close $file
-    # wrdata writes the sweep with each vector: gate, ipass, gate, ifb
+    set onset_vout [expr {0.95 * $vout}]
+    # wrdata writes the sweep with each vector: gate, ipass, gate, ifb, gate, vout
     set table {}
     foreach row $rows {
-        lappend table [list [lindex $row 0] [lindex $row 1] [lindex $row 3]]
+        if {abs([lindex $row 5] - $onset_vout) < 1e-6} {
+            lappend table [list [lindex $row 0] [lindex $row 1] [lindex $row 3]]
+        }
     }
     set r_above [expr {$range ? $r_above_25 : $r_above_18}]
-    set onset [limit_onset $table 1.2 $gate_0 $gain [expr {0.95 * $vout}] $r_above $r_divider]
-    lappend onsets [list $onset [expr {0.95 * $vout}]]
+    set onset [limit_onset $table 1.2 $gate_0 $gain $onset_vout $r_above $r_divider]
+    lappend onsets [list $onset $onset_vout]
 }
 set i_limit [current_limit $onsets $r_divider]
 
