@@ -139,7 +139,7 @@ vout vout 0 1.8
 vsense sense 0 1.8
 vfb fb 0 1.2
 vref vref 0 1.2
-xilim vin 0 vout sense fb vref en_h ilimb ilim
+xilim vin 0 vout sense fb vref en_h enb_h ilimb ilim
 .control
 op
 let i_sense_shift = -i(vout)
@@ -253,7 +253,7 @@ vout vout 0 $vout_18
 xpass vin gate vout sense pass
 vfb fb 0 1.2
 vref vref 0 1.2
-xilim vin 0 vout sense fb vref en_h ilimb ilim
+xilim vin 0 vout sense fb vref en_h enb_h ilimb ilim
 .control
 dc vgate [expr {$vdd - 1.0}] [expr {$vdd - 2.0}] -2m vout $vout_18 $vout_25 [expr {$vout_25 - $vout_18}]
 let ipass = i(vout)
