@@ -351,7 +351,9 @@ foreach {range vout} $nominal {
     set trimmed {}
     foreach trim $end_trims {
         set code [dac_code $range $trim]
-        append trimmed "    alter vcode dc=$code
+        append trimmed "    shell sh $root/benches/test_point.sh settle.ic trim_code.cir trim=$trim
+    source trim_code.cir
+    option reltol=1e-6 vntol=1e-9 itl1=500
     dc iload 0 1m 0.25m
     if vecmax(abs(v(xdut.reff) - v(vref))) gt 1e-4
       echo \"settle: REFF is more than 0.1 mV from VREF at dac code $code\"
@@ -382,6 +384,9 @@ iload vout 0 dc 0
 cout vout esr 1u
 resr esr 0 10m
 .control
+if \$?trim_point
+  * a copy at an end code, measured by the deck that loaded it
+else
 if \$?settled
   op
   if abs(v(xdut.reff) - v(vref)) gt 1e-4
@@ -392,15 +397,16 @@ if \$?settled
     * small steps, because a 5 mA step let the continuation jump to a second solution at ff_hot
     dc iload 0 20m 0.25m
     wrdata regulator.txt v(vout)
-    * each end code starts afresh from the nodesets at no load and continues to 1 mA, because a
-    * fresh start at 1 mA went to a second solution at code 95; the default tolerances leave REFF
-    * off its true value
-    option reltol=1e-6 vntol=1e-9
+    * each end code in a copy whose latches start in the code's state, from the nodesets at no
+    * load, continued to 1 mA, because a fresh start at 1 mA went to a second solution at code 95;
+    * the default tolerances leave REFF off its true value
+    set trim_point
 $trimmed  end
 else
   set settled
   shell sh $root/benches/settle.sh 350u 5u 1u
   source settled.sp
+end
 end
 .endc"]
     set path [file join $work regulator$range regulator.txt]
