@@ -381,10 +381,39 @@ LSB fitted from fbdiv at DAC codes 1, 32, 63, 95 and 127 at the corner, since on
 every code would be 5 to 6 mV off at the end codes. The bench compares the model with the transistors
 at trim codes -32 and +31 on both ranges at 1 mA as trim_agreement. At 1 mA the model is already 1.2
 to 3.2 mV off at code 0 (tt and ss_hot, single runs of the model bench), because the pass device's fit
-has no point at 1 mA; the trim's own share of trim_agreement is within about 0.3 mV. The filter's parameters come from a simulation of the reference filter
-fed by the bias block and loaded by the error amplifier: the step on REFF 100 us after the bypass
-opens, and from the operating point the offset of REFF, the resistance at 1 mHz and the capacitance
-from the corner frequency.
+has no point at 1 mA; the trim's own share of trim_agreement is within about 0.3 mV. The filter's
+parameters come from the filter bench's own circuit (the reference filter fed by the bias block and
+loaded by the error amplifier): the step on REFF 100 us after the bypass opens, and from the operating
+point the offset of REFF, the resistance at 1 mHz and the capacitance from the corner frequency.
+
+The output follows EN as the circuit does. RDY, high with EN once VIN is above V_READY, goes only to
+the sequencer, and with VIN below the regulation level the output is VIN less the drop of the pass
+device at its lowest gate. Each constant is fitted at the corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Parameter
+     - Fit
+   * - V_READY
+     - VIN at which the bias block's RDY_H crosses VIN/2 in a dc sweep up from 1.5 V
+   * - I_LIMIT
+     - load current at which the limit's current into FB holds the output 5% low, from one nested
+       sweep of the pass gate through the bias block, ilim and the pass device, the lower of the two
+       ranges
+   * - IQ_0
+     - VIN current at the whole regulator's no-load point less the divider and sense currents
+   * - GATE_LOW, G_ON_0 to G_ON_2
+     - lowest gate of the follower with FB 0.1 V below REFF, and the pass conductance against gate
+       drive at a 0.15 V drop
+   * - VSG_REFF, GAIN
+     - the error amplifier's output referred to VIN with FB at REFF, and its gain
+
+At ss_cold, 20 mA, 2.5 V range and VIN 2.4 V the model gives 2.246 V against the transistors' 2.255 V
+(model bench fit and the dropout deck read at 2.4 V). Near the start of dropout it is up to about
+20 mV high (2.479 V against 2.458 V at VIN 2.6 V), because it takes the lower of the regulated and
+the dropout output where the circuit rounds the corner.
 
 The model makes the records that are too long for the transistors: with eskora_seq on a 1 MHz clock
 it starts the regulator at 1 mA on each range and records VOUT for 150 ms, from which the bench

@@ -238,8 +238,15 @@ off, and ran single benches on the schematic at tt, ff_cold, ss_hot and ss_cold.
      - The model sets VOUT to 0 whenever its RDY, made from a fixed 2.5 V, is low, and V_READY, IQ_0
        and I_LIMIT are not fitted.
      - degrades
-     - Not built yet; open in signoff/pending as model_constants.
-     - None yet.
+     - The model's output follows EN, and RDY goes only to the sequencer. V_READY, IQ_0 and I_LIMIT
+       are fitted at each corner from block simulations in the model bench (the bias block's RDY in a
+       VIN sweep, the limit onset from a sweep of the pass gate through bias, ilim and pass, and the
+       no-load VIN current less the divider and sense currents), and the pass device in dropout from
+       the follower's lowest gate. In the review's case (ss_cold, 20 mA, 2.5 V range, VIN 2.4 V) the
+       model gives 2.246 V against 2.255 V on transistors, where it gave 0 V. The filter deck is now
+       built from filter.sp's circuit.
+     - model at every corner (model_agreement 0.42 to 1.32 mV, trim_agreement 1.22 to 3.75 mV);
+       tests/model_fit_test.tcl for the new fits.
    * - S4
      - At ss_hot 30 mismatch samples of the pseudo-resistor read 243 to 294 Mohm, about 306 Mohm at
        mean plus 3 sigma, while the row runs at tt only.
