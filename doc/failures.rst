@@ -422,3 +422,22 @@ after the bypass opened each left one of the two failing. The peaks are now read
 which has no sequencer: RDY closes BYP through a smooth behavioural source, as the sequencer's
 asynchronous set does, and it opens at 172 us. With BYP closed at the EN edge instead, one run
 (ss_cold, 0 mA, 2.5 V range) stopped with a time step too small at the pass device's turn-on.
+
+RANGE rise at the current limit
+-------------------------------
+When RANGE rises while enabled, the tap drops FB by the ratio of the two taps, the error amplifier
+takes GATE down within a few tenths of a microsecond, and the pass current peaks at 96 to 345 mA
+before the integrator, starting from VIN, slews into the limit. Three attempts set the integrator by
+the RANGE edge, each with a one-shot of two NMOS in series from vint to GND, gated by R25_H and by
+R25B_H behind 200 kohm and 1 pF (inrush bench, range 0 at 0 and 20 mA, every corner, schematic):
+
+- Both 4u/0.45u, so vint reaches GND within 0.1 us: the peak fell to 29 to 50 mA, but the pass
+  device then stayed off until vint had risen into the limit, and with 20 mA the output dipped 410
+  to 485 mV below 1.8 V before it rose.
+- The lower device 1u/20u, about 17 uA for about 0.3 us: vint moved too late, and the peaks stayed
+  at 96 to 345 mA.
+- The lower device 1u/3u: 96 to 336 mA, and a dip of 130 mV at ff_cold with 20 mA.
+
+The peak comes within the first few tenths of a microsecond, so vint must move at once, and only to
+the level where the injection device starts to conduct. That needs a clamp to a replica of its
+threshold, which has not been built. The row range_peak is a stretch row and stays missed.
