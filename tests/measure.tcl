@@ -37,6 +37,9 @@ set cases {
     {inrush   range_peak_ma inrush_pulses    {range 0 rise 0.07}            70.0   0.1}
     {inrush   range_peak_ma inrush_pulses    {range 1}                      fails  {}}
     {inrush   startup_peak_ma inrush_pulses  {range 0 low 5}                fails  {}}
+    {inrush   reenable_dip_mv inrush_pulses  {range 1 en_off 2u dip 2}      50.0   0.1}
+    {inrush   reenable_peak_ma inrush_pulses {range 1 en_off 2u again 0.045} 45.0  0.1}
+    {inrush   reenable_dip_mv inrush_pulses  {range 1}                      fails  {}}
     {dac      trim_step_min_pct dac_linear   {range 0 kink 0.03}            0.1    0.001}
     {dac      trim_step_max_pct dac_linear   {range 0 kink 0.03}            0.13   0.001}
     {dac      trim_step_min_pct dac_linear   {range 1 kink -0.03}           0.07   0.001}
