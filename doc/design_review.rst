@@ -216,11 +216,13 @@ off, and ran single benches on the schematic at tt, ff_cold, ss_hot and ss_cold.
        when RANGE rises while enabled, because REFF reaches VREF within 3 to 5 us and the limit
        integrator needs microseconds to act.
      - degrades
-     - The limit integrator waits at GND while disabled, and a PMOS switch cuts its injection into FB,
-       so at enable FB is held high and vint rises into the limit before the pass device conducts.
+     - While disabled, the limit integrator falls to a PMOS threshold above VOUT (to about 0.6 V into
+       an empty output) and a PMOS switch cuts its injection into FB, so at enable FB is held high and
+       vint rises into the limit before the pass device conducts. Its capacitor is returned to GND.
        The start-up peak is 26.0 to 40.1 mA at every corner, both ranges, 0 and 20 mA, against 219 to
        376 mA before. The RANGE rise is not changed: 96 to 345 mA, open in signoff/pending as
-       range_current. The hard short still peaks at 110 to 378 mA (fast_clamp).
+       range_current. The hard short still peaks at 110 to 378 mA (fast_clamp). A fresh review of
+       the change is below (F1 to F7).
      - inrush, rows startup_peak and range_peak (stretch), every corner; short at every corner.
    * - S2
      - The start-up bench takes its final value from a second copy whose bypass opens at the same
@@ -422,6 +424,89 @@ DVDD absent (the latches woke at random codes with the regulator off, and DVDD t
 the off switches' leakage at ff_hot (0.0003% at code 63, 0.0017% at code 64), the search's
 arithmetic for untrimmed errors from -4% to +4% (at most four codes, residual at most 0.060%), and 30
 samples of the error bench at tt on the 2.5 V range (trimmed -0.053% to +0.053%).
+
+Review of the start-up at the current limit
+-------------------------------------------
+
+Before the start-up change was built into the signed-off circuit, one reviewer who had no part in it
+read the specification, the plan and the proposal (vint held at GND while disabled through an NMOS on
+ENB_H, and the injection into FB cut by a PMOS on ENB_H), and ran the inrush bench and decks of its
+own on the schematic at every corner, against the previous ilim. The circuit was then revised and
+the reviewer's decks run again on it: the integrator capacitor is returned to GND, and while
+disabled vint falls through a diode-connected PMOS to a threshold above VOUT rather than to GND. The
+revision itself was not given to a second reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - With EN high before VIN ramps, nothing held vint: the integrator capacitor, then returned to
+       VIN, carried vint up with VIN to 2.15 to 2.64 V at RDY, and the inrush was the old one (219 to
+       375 mA with a 5 us ramp, 99 to 115 mA with a 100 us ramp).
+     - blocks the mode
+     - The capacitor is returned to GND, so vint stays near 0 V until the threshold copy charges it.
+       With a 5 us ramp 15 us after EN the peak is 35.3 to 39.6 mA at every corner (20 mA, 2.5 V
+       range). With a 100 us ramp it is 56 to 80 mA, because the error amplifier drives GATE before
+       RDY rises; open in signoff/pending as vin_late_peak.
+     - inrush ``--at vin_delay=15u --at vin_ramp=5u,100u --at range=1 --at iload=0.02``, every corner.
+   * - F2
+     - The model bench and the limit-loop review deck still instantiated ilim with its old ports, so
+       the model rows read "not measured" and the deck did not run.
+     - blocks rows
+     - Both pass ENB_H. The model bench now reads each end trim in a copy of its deck whose latches
+       start in the code's state, because a fresh operating point after the code change fell to the
+       transient fallback at three corners.
+     - model at every corner; limit_loop's known answers in tests/measure.tcl.
+   * - F3
+     - Any time off restarted vint from GND, so on the 1.8 V range at 20 mA EN low for 2 us left the
+       pass device off for 24 to 26 us and the output 512 to 554 mV low (50 to 56 mV before the
+       change), and 0.2 us off 526 mV.
+     - degrades
+     - vint now falls only to a PMOS threshold above VOUT. The reviewer's decks read 54.6 mV (tt),
+       56.5 mV (ss_cold) and 95.5 mV (ff_cold) for 2 us off and 14.9 mV for 0.2 us off at tt. On the
+       2.5 V range at 20 mA, 2 us off gives a dip of 50 to 63 mV and a peak of 57 to 209 mA at
+       every corner; after 50 us off the output has fallen to 1.44 to 1.47 V and the peak is 38 to
+       342 mA, as high as an enable into a charged output was before the change. Open in
+       signoff/pending as reenable_peak.
+     - inrush ``--at en_off=2u,50u --at range=1 --at iload=0.02``, every corner.
+   * - F4
+     - No row read the inrush bench, it started only from all nodes at 0 V, and it printed no figure
+       when the output missed its window.
+     - masks
+     - Rows startup_peak and range_peak (stretch) read it. The deck takes vin_delay, vin_ramp and
+       en_off for the two cases above, and prints the re-enable dip and peak, with known answers. A
+       missing figure fails its row, as signoff reads it.
+     - inrush at every corner; tests/measure.tcl.
+   * - F5
+     - The start-up is paced by vint's climb at about 0.07 V/us, a soft start under the limit (26 to
+       40 mA against an onset of 38 to 48 mA), and at 20 mA the output is within 1% at 123 to 142 us
+       against 65 to 67 us before.
+     - minor
+     - None. The start-up row reads at 1 mA and holds at every corner (0.0117% at worst).
+     - startup at every corner.
+   * - F6
+     - The iq bench read 116.66 uA against 115.48 uA at tt on the 2.5 V range, because the slower
+       start-up leaves the output still settling in the bench's window at 300 to 350 us; averaged at
+       0.9 to 1 ms the same run reads 114.30 uA.
+     - minor
+     - None; the row holds (limit 120 uA).
+     - iq at every corner.
+   * - F7
+     - The shutdown current rose from 2.35 to 2.56 uA at ff_hot (63.6 to 66.7 nA at ss_hot), from the
+       leakage of the threshold copy and the injection switch with vint low.
+     - minor
+     - None; no row bounds the shutdown current.
+     - the reviewer's shutdown decks.
+
+The reviewer found sound: the RANGE fall (no undershoot), the 0.1 ohm short and its release (the same
+as before the change), the 10 ohm overload and the limit rows, the limit loop's margin with the
+corrected instance (82.0 to 125.4 degrees), the main loop on the 1.8 V range, and load regulation.
 
 Review runs
 -----------
