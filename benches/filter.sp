@@ -12,13 +12,16 @@ rfilt reference filter fed by the bias block: resistance, corner, dc error and c
 * the pwl shapes are a power-up for the settling transient, which also times the charge of cf;
 * op and ac use the dc values
 vin vin 0 dc {vdd} pwl(0 0 20u {vdd})
-vref ref 0 1.2 ac 1
+* vref rises with vin, so refin stays below vin and the pmos bypass cannot charge cf before byp closes
+vref ref 0 dc 1.2 ac 1 pwl(0 0 20u 1.2)
 rref ref refin 10k
 
-* bias block enabled, its VIN-domain controls driven through 1 kohm
-ven en_source 0 {vdd}
+* bias block enabled from 25 to 30 us, its VIN-domain controls driven through 1 kohm
+* every control stays at or below vin, as from the upshift latches. Controls at the full supply during
+* the vin ramp made Newton fail in the start-up stack of the bias block and at the boost switch.
+ven en_source 0 dc {vdd} pwl(0 0 25u 0 30u {vdd})
 ren en_source en_h 1k
-venb enb_source 0 0
+venb enb_source 0 dc 0 pwl(0 0 20u {vdd} 25u {vdd} 30u 0)
 renb enb_source enb_h 1k
 xbias vin 0 en_h enb_h rdy_h iota ifilt ilim bias
 crdy rdy_h 0 5f
@@ -28,7 +31,7 @@ rilim ilim_load ilim 100k
 * byp stays open for op and ac, and is closed from 100 to 300 us in the transient
 vbyp byp_source 0 dc 0 pwl(0 0 100u 0 100.001u {vdd} 300u {vdd} 300.001u 0)
 rbyp byp_source byp 1k
-vbypb bypb_source 0 dc {vdd} pwl(0 {vdd} 100u {vdd} 100.001u 0 300u 0 300.001u {vdd})
+vbypb bypb_source 0 dc {vdd} pwl(0 0 20u {vdd} 100u {vdd} 100.001u 0 300u 0 300.001u {vdd})
 rbypb bypb_source bypb 1k
 
 xdut vin 0 refin reff byp bypb ifilt rfilt
@@ -70,7 +73,9 @@ else
   set settled
   save v(refin) v(reff)
   option reltol=1e-4
-  tran 0.5u 1.5m 0 20u uic
+  * steps of at most 2 us while the boost ramps the mb gate, because at ss_cold a longer step that
+  * was rejected left Newton to restart from it, and the feed stack's inner nodes ran off to nan
+  tran 0.5u 1.5m 0 2u uic
   let gap = v(refin) - v(reff)
   meas tran t_near when gap=1m fall=last from=100u to=300u
   let t_charge_us = (t_near - 100u)*1e6
