@@ -46,8 +46,9 @@ iinject 0 reff dc 0 ac 0
 .control
 if $?settled
   save v(refin) v(reff)
-  * Newton from the nodesets can need more than the default 100 iterations (ss_cold, mismatch sample 6)
-  option itl1=500
+  * Newton from the nodesets can need over a thousand iterations, because REFF is still about 0.1 mV
+  * from its final value after the power-up and the open-loop OTA carries that error to its own nodes
+  option itl1=5000
   op
   let reff_err_mv = (v(reff) - v(refin))*1e3
   let iref_na = (1.2 - v(refin))/10k*1e9
@@ -73,9 +74,9 @@ else
   set settled
   save v(refin) v(reff)
   option reltol=1e-4
-  * steps of at most 2 us while the boost ramps the mb gate, because at ss_cold a longer step that
-  * was rejected left Newton to restart from it, and the feed stack's inner nodes ran off to nan
-  tran 0.5u 1.5m 0 2u uic
+  * steps of at most 0.5 us, because after a longer step was rejected Newton restarted from it and
+  * ran off to nan, in the feed stack after 100 us at ss_cold and at the enable edge at ss_hot
+  tran 0.5u 1.5m 0 0.5u uic
   let gap = v(refin) - v(reff)
   meas tran t_near when gap=1m fall=last from=100u to=300u
   let t_charge_us = (t_near - 100u)*1e6
