@@ -38,7 +38,7 @@ xmnboostsw REFIN BYP_H boostn GND sg13_hv_nmos w=1u l=0.45u $ switch
 
 * pseudo-resistor and replica
 xmr REFF gate REFIN GND sg13_hv_nmos w=2u l=20u $ w/l 0.1 keeps it deep in weak inversion, long for matching
-xmb gate gate REFIN GND sg13_hv_nmos w=180u l=20u ng=90 $ 90 fingers of mr, 174 to 270 Mohm over the corners
+xmb gate gate REFIN GND sg13_hv_nmos w=160u l=20u ng=80 $ 80 fingers of mr, so mean plus 3 sigma of mismatch stays near 270 Mohm at ss_hot
 
 * bypass switch
 * the pmos well is tied to refin, because a well at vin put 17 pA of junction leakage onto reff at 125 C

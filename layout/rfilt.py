@@ -228,18 +228,19 @@ feed = stack("p", 10, "VIN", "feedmid", "gate", "IBIAS")
 pmos_row = mirror_row(pmos_units, {"diode": 5, "copy": 5, "boost": 2}, feed, supply_tap)
 pmos_row += [("p", 1, 0.45, 1, ["gate", "boostp"], "BYPB_H"), supply_tap]
 
-# mr among the 90 units of mb, seven rows of thirteen, a tap beside every unit
+# mr at the centre of the 80 units of mb, nine rows of nine, a tap beside every unit
 array_tap = ("ptap", "GND", 2)
 unit_mb = ("n", 2, 20, 1, ["REFIN", "gate"], "gate")
 unit_mr = ("n", 2, 20, 1, ["REFIN", "REFF"], "gate")
 unit_dummy = ("n", 2, 20, 1, ["GND", "GND"], "GND")
+array_size = 9
 array_rows = []
-for index in range(7):
-    units = [unit_mb] * 13
-    if index == 3:
-        units[6] = unit_mr
+for index in range(array_size):
+    units = [unit_mb] * array_size
+    if index == array_size // 2:
+        units[array_size // 2] = unit_mr
     array_rows.append(with_taps([unit_dummy] + units + [unit_dummy], array_tap, 1))
-middle_row = array_rows[3]
+middle_row = array_rows[array_size // 2]
 reff_x = sum(advance(item) for item in middle_row[:middle_row.index(unit_mr)]) + 0.15 + 20.38
 
 # bypass switches just left of the reff riser, the pmos in a well on refin
@@ -286,13 +287,13 @@ channel_top = y
 
 # wells and thick oxide
 nwell(span(placed[1]))
-nwell(span(placed[9], 1, 4))
+nwell(span(placed[2 + array_size], 1, 4))
 
 devices = span(sum(placed, []))
 right = devices[2]
 risers = {net: -1.5 - pitch * index for index, net in enumerate(riser_nets[:-1])}
 risers["REFF"] = reff_x
-ring_left, ring_right = min(risers.values()) - 1.2, span(sum(placed[2:9], []))[2] + 1.5
+ring_left, ring_right = min(risers.values()) - 1.2, span(sum(placed[2:2 + array_size], []))[2] + 1.5
 box("thick_oxide", ring_left - 1.0, devices[1] - 1.0, right + 1.0, devices[3] + 1.0)
 
 # guard ring around mr and mb
