@@ -240,12 +240,15 @@ off, and ran single benches on the schematic at tt, ff_cold, ss_hot and ss_cold.
      - At ss_hot 30 mismatch samples of the pseudo-resistor read 243 to 294 Mohm, about 306 Mohm at
        mean plus 3 sigma, while the row runs at tt only.
      - degrades
-     - Partly taken up. The feed of Mb is now ten units in series, but the spread did not change
-       (sigma 12.6 Mohm at tt and 11.5 Mohm at ss_hot, 243 to 297 Mohm at ss_hot), so it is set by
-       Mr's own mismatch. Mr as three series units leaked 0.119 mV onto REFF at ss_hot and was
-       withdrawn (failures.rst). Open in signoff/pending as filter_r_spread.
+     - Taken up. At ss_hot the spread is 2.8% from Mr against Mb, 2.1% from the bias block's IFILT
+       and 0.7% from rfilt's mirror (failures.rst, pseudo-resistor spread at ss_hot), so even an exact
+       match of Mr and Mb would leave mean plus 3 sigma at about 283 Mohm. Mb is now 80 units with Mr at the centre of
+       a nine by nine array, which lowers R by 11% (237 Mohm at ss_hot, fc 15.2 Hz at ff_cold). The
+       mismatch row runs at tt and ss_hot.
      - filter with 30 samples at tt and ss_hot (``signoff sim signoff/eskora.toml filter --samples
-       30 --corner tt,ss_hot``), extracted rfilt.
+       30 --corner tt,ss_hot``), extracted rfilt: 183.5 to 217.6 Mohm at tt (sigma 8.4), 223.8 to
+       255.4 Mohm at ss_hot (sigma 7.8, mean plus 3 sigma 261 Mohm). filter and noise at every
+       corner, signoff/rfilt.toml passed.
    * - S5
      - The dropout deck trusted an unchecked operating point; REFF was 0.62 mV off at ss_cold.
      - minor

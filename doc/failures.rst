@@ -384,3 +384,49 @@ well to its source, tried on the extracted netlist only, passed 30 and 29 of 30 
 step; it needs its own n-well in rfilt's layout, which has not been drawn. A whole-circuit power-up
 at ss_cold with 20 mA stops the same way at the bypass edge in about 1 of 20 first tries, starting in
 the BYP level-shifter latch; settle.sh's tighter second try passes it.
+
+Filter power-up at ss_hot
+-------------------------
+The filter bench that drives EN_H, ENB_H, BYPB_H and VREF with the VIN ramp, with a 2 us maximum step
+in its own power-up, ran 30 of 30 mismatch samples at ss_cold, but at ss_hot it stopped 2 of 30
+(samples 17 and 19) with a time step too small at 28.7 us, inside the enable edge, and every node
+voltage it wrote was NaN. A 0.5 us step passed those two and took half as long again, and then
+stopped sample 3 of the circuit with 80 Mb units the same way. Tying the boost switch's well to its
+source, on the extracted netlist by hand, passed samples 17 and 19 but stopped sample 16, so 59 of 60
+at ss_hot and ss_cold. No setting of a single transient was found that never stops.
+
+The power-up now runs through benches/settle.sh, whose tries run in processes of their own (2 us,
+then 0.5 us, then 0.5 us at reltol 1e-5). Since the power-up no longer runs inside the deck, the charge
+time of Cf comes from a transient after the analyses: the pwl sources start at their dc values and
+.ic sets REFF and the Mb gate to 0 V, as they stand 70 us after enable. It reads 5.161 us at ss_hot
+and 3.826 us at tt against 5.159 and 3.828 us from the power-up. Since then every run has given its
+figures (the five corners, 30 samples at ss_cold, and 30 at tt and at ss_hot in each of two calls,
+158 runs on the extracted rfilt), and only sample 19 at ss_hot needed the second try, both times.
+
+Filter operating point after the power-up
+-----------------------------------------
+With Mb at 80 units, 2 of 30 samples at ss_hot (schematic) left the figures out: Newton from the
+nodesets did not converge within 500 iterations, gmin and source stepping failed, and the transient
+fallback left REFF 120 mV from REFIN. The nodesets were within 4.4 mV of the solution. REFF is still
+about 0.1 mV from its final value at the end of the 1.5 ms power-up, because Cf and Mr have a time
+constant near 18 ms, and the OTA, open loop in this bench, carries that error to its own nodes.
+Sample 5 converged in 1,343 iterations, and the bench now allows 5,000.
+
+Pseudo-resistor spread at ss_hot
+--------------------------------
+The 30 samples at ss_hot were run again on the extracted rfilt with the kit's mismatch switched off
+(mm_ok=0) everywhere except one group of devices. The spread of R was 2.8% with Mr and Mb alone,
+2.1% with the bias block alone (its IFILT output) and 0.7% with rfilt's mirrors alone, against 4.4%
+with all of them (26 to 28 samples each, as some power-ups stopped). With the kit's 7 mV um for
+sg13_hv_nmos, Mr (2u/20u) has a threshold sigma of 1.11 mV and Mb 0.12 mV, so Mr sets that part.
+Even an exact match of Mr and Mb would leave mean plus 3 sigma near 283 Mohm at ss_hot, because
+R follows the feed current, so the fix must also lower R.
+
+Mr as a series stack of 2u/20u units keeps its drain width, and Mb then needs fewer units. On the
+schematic at ss_hot, three units among 28 Mb units put REFF 0.071 mV under REFIN and five among 16
+put it 0.093 mV under, against 0.031 mV with one unit. The inner nodes leak through the part of
+the stack on the REFIN side, and the extracted filter already sat at 0.065 mV, so neither leaves room
+under the filter bench's 0.1 mV check. Mr stays one unit, and Mb is now 80 units around it in a nine
+by nine array. R falls by 11%, to 237 Mohm at ss_hot, and the 30 samples read 223.8 to 255.4 Mohm
+(sigma 7.8 Mohm, mean plus 3 sigma 261 Mohm). The filter corner rises to 15.2 Hz at ff_cold, and the
+noise row moves from 55.05 to 55.14 uVrms at ss_hot.
