@@ -29,7 +29,7 @@ xmnsink9 sink9 nbias sink8 GND sg13_hv_nmos w=1u l=5u
 xmnsink10 REFIN nbias sink9 GND sg13_hv_nmos w=1u l=5u
 
 * gate boost while the bypass is closed
-* 10 nA alone takes milliseconds to charge the mr and mb gates (about 17 pF), so four more units
+* 10 nA alone takes milliseconds to charge the mr and mb gates (about 15 pF), so four more units
 * feed the gate while byp is high, and a matched sink takes them back out of refin
 xmpboost boostp IBIAS VIN VIN sg13_hv_pmos w=4u l=5u ng=4 $ four units, 0.4 uA
 xmpboostsw gate BYPB_H boostp VIN sg13_hv_pmos w=1u l=0.45u $ switch
@@ -37,8 +37,8 @@ xmnboost boostn nbias GND GND sg13_hv_nmos w=4u l=5u ng=4 $ four units of mndiod
 xmnboostsw REFIN BYP_H boostn GND sg13_hv_nmos w=1u l=0.45u $ switch
 
 * pseudo-resistor and replica
-xmr REFF gate REFIN GND sg13_hv_nmos w=2u l=20u $ w/l 0.1 keeps it deep in weak inversion, long for matching
-xmb gate gate REFIN GND sg13_hv_nmos w=160u l=20u ng=80 $ 80 fingers of mr, so mean plus 3 sigma of mismatch stays near 270 Mohm at ss_hot
+xmr REFF gate REFIN GND sg13_hv_nmos w=2u l=20u $ w/l 0.1 keeps it deep in weak inversion, long for matching, one narrow unit because a wider or stacked mr leaks more onto reff
+xmb gate gate REFIN GND sg13_hv_nmos w=160u l=20u ng=80 $ 80 fingers of mr, 154 to 237 Mohm over the corners, leaving room for mismatch at ss_hot
 
 * bypass switch
 * the pmos well is tied to refin, because a well at vin put 17 pA of junction leakage onto reff at 125 C
