@@ -10,7 +10,7 @@ Eskora pass current at enable into an empty output, on a RANGE rise, and when en
 * VIN late after EN, and EN low for en_off at t_off on the 2.5 V range, for the review runs
 .param vin_delay=0 vin_ramp=5u en_off=0
 .csparam inrush_range={range} t_enable={t_enable} t_off={t_off} t_range={t_range} t_stop={t_stop}
-.csparam t_back={t_off + en_off} en_off={en_off}
+.csparam t_back={t_off + en_off} en_off={en_off} nominal={1.8 + 0.7*range}
 
 * every node starts at 0 V, Cf empty, and VIN ramps up before enable unless it is delayed
 vin vin 0 pwl(0 0 {vin_delay + 1n} 0 {vin_delay + vin_ramp} {vdd})
@@ -35,7 +35,7 @@ xdut vin 0 vout vout vref dvdd en range byp rdy
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 eskora_ldo
 crdy rdy 0 5f
 
-* wiring of the inputs, without which the transient stopped at the pass device's turn-on at ss_cold
+* wiring of the inputs
 cvref vref 0 10f
 cen en 0 10f
 crange range 0 10f
@@ -55,14 +55,17 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
-option reltol=1e-4
-tran 0.1u $&t_stop 0 0.5u uic
+* this process solves the state at t = 0, every supply at 0 V, and the transient from there runs in
+* a process of its own, which tries tighter steps when one stops
+op
+shell sh $ROOT/benches/transient.sh inrush $&t_stop 0.5u 0.1u vout vin#branch
+load inrush.raw
 let vin_current = -i(vin)
 
 * each peak counts only once the output has reached regulation, within the 2% of the load rows
 meas tran vout_before find v(vout) at=$&t_off
 meas tran startup_peak max vin_current from=$&t_enable to=$&t_off
-if abs(vout_before/v(nominal)[0] - 1) lt 0.02
+if abs(vout_before/nominal - 1) lt 0.02
   let startup_peak_ma = startup_peak*1000
   print startup_peak_ma
 else

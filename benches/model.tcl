@@ -317,8 +317,10 @@ if \$?settled
   end
 else
   set settled
+  * steps of at most 2 us, as in the filter bench, because at ss_cold a rejected longer step let
+  * Newton run the feed stack's inner nodes off to nan
   option reltol=1e-4
-  tran 0.5u 1.5m 0 20u uic
+  tran 0.5u 1.5m 0 2u uic
   let gap = v(reff) - v(refin)
   meas tran v_inject find gap at=400u
   wrnodev settle.ic

@@ -271,12 +271,26 @@ Modes
 Enable
    While EN is low, the bias is off, GATE is pulled to VIN and the pass device is off. The quiescent
    current is then leakage. When EN and RDY are both high, BYP closes at once, without a clock, and
-   the filter capacitor charges from VREF in 3 to 5 us (filter bench, t_charge_us). The output rises
-   at the current limit and is within 1% of its final value 200 us after enable. BYP opens 160 clocks
-   later, with the output in regulation, and the filter holds REFF from then on.
+   the filter capacitor charges from VREF in 3 to 5 us (filter bench, t_charge_us). While EN is low
+   the current limit's integrator falls to a PMOS threshold above VOUT, and its injection into FB is
+   cut. At enable into an empty output the injection holds FB above REFF, the integrator rises into
+   the limit, and the pass device starts under it: the VIN current peaks at 26 to 40 mA at every
+   corner, both ranges, 0 and 20 mA (inrush bench, schematic, check). The output is within 1% of its
+   final value 200 us after enable. BYP opens 160 clocks later, with the output in regulation, and the
+   filter holds REFF from then on.
+
+   Into a charged output the integrator starts near the injection's turn-on. With 20 mA on the 2.5 V
+   range, EN low for 2 us leaves a dip of 50 to 63 mV and a peak of 57 to 209 mA, and EN low for
+   50 us, when the output has fallen to about 1.45 V, a peak of 38 to 342 mA (inrush bench with
+   en_off, schematic, design review). With EN already high while VIN ramps up, the peak is 35 to 40 mA
+   for a 5 us ramp and 56 to 80 mA for a 100 us ramp, because the error amplifier drives GATE before
+   RDY rises (inrush bench with vin_delay, schematic, design review).
 
 RANGE changed while enabled
-   The sequencer switches the DAC to the other range's code within gate delays. A rising output follows at the current limit. A falling output is discharged by the load and the
+   The sequencer switches the DAC to the other range's code within gate delays. A rising output
+   follows once the limit's integrator has slewed from VIN into the limit, so the VIN current peaks at
+   96 mA (ss_hot) to 345 mA (ff_cold) for a few microseconds (inrush bench, schematic, check; the
+   stretch row of 60 mA is missed). A falling output is discharged by the load and the
    100 kohm divider alone, so at no load it takes about 27 ms to fall from 2.5 V to 1.8 V (design review
    of the first circuit, schematic).
 
@@ -429,5 +443,5 @@ Layout
 
 .. figure:: rfilt_layout.png
 
-   The reference filter (layout/rfilt.py), 98,799 um2, with Cf as 20 cap_cmim units above the
+   The reference filter (layout/rfilt.py), 76,954 um2, with Cf as 20 cap_cmim units above the
    mirrors and the pseudo-resistor array.

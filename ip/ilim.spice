@@ -45,11 +45,10 @@ xmpto vint pth VIN VIN sg13_hv_pmos w=2u l=2u            ; a tenth of the thresh
 xci1 vint GND cap_cmim w=50u l=50u                       ; two units, 7.5 pF, 83 deg into a short at ff_cold
 xci2 vint GND cap_cmim w=50u l=50u
 
-* start-up from the limiting state: while disabled vint falls to a threshold above VOUT, so into an
-* empty output xmt holds FB high at enable and vint rises into the limit before the pass device
-* conducts, while into a charged output xmt starts near its turn-on
-xmhold hold ENB_H VOUT GND sg13_hv_nmos w=1u l=0.45u      ; 7.5 pF well inside the disabled time
-xmdrop hold hold vint vint sg13_hv_pmos w=2u l=1u         ; a threshold like xmt's, with no current once settled
+* start-up from the limiting state: vint waits at GND while disabled, so at enable xmt holds FB high
+* and vint rises into the limit before the pass device conducts. A hold to VOUT instead gave the
+* regulator a second operating point with VOUT below ground under a current load
+xmhold vint ENB_H GND GND sg13_hv_nmos w=1u l=0.45u       ; 7.5 pF well inside the disabled time
 
 * excess into FB, degenerated so the loop gain is set by rt
 xmt FB vint ts VIN sg13_hv_pmos w=20u l=1u

@@ -5,7 +5,7 @@ rail of an automotive sensor interface with 1.8 V or 2.5 V (pin RANGE) from a 2.
 loads of 0 to 20 mA from -40 to 125 C, with a 1 uF external capacitor of 10 mohm to 0.3 ohm ESR.
 
 The 1.2 V reference passes through a low-pass filter before the error amplifier. Its resistor is a
-subthreshold NMOS at zero drain-source voltage (Mr), biased by a diode-connected partner 90 times
+subthreshold NMOS at zero drain-source voltage (Mr), biased by a diode-connected partner 80 times
 wider (Mb), so that R = UT*N/I(Mb). With 75 pF of cap_cmim the corner stays below 20 Hz at every corner,
 and the reference's 300 nV/rtHz no longer reaches the output. While the bypass is closed at start-up,
 the Mr and Mb gate is fed 0.4 uA more, so that it settles within the bypass window. A single stage
@@ -123,7 +123,7 @@ range's code through wiring and a multiplexer on RANGE: 63 - 2 x TRIM18 on the 1
 | rfilt | ip/rfilt.spice | Mr, Mb, the feed and sink of Mb's current (ten units in series against ten in parallel), gate boost while bypassed, bypass switch, Cf (drawn, layout/rfilt.py) |
 | ota | ip/ota.spice | input pair, mirrors with a cascoded VIN-side branch, wide-swing sink, 300 kohm gain-setting load, follower, disable (drawn, layout/ota.py) |
 | pass | ip/pass.spice | main PMOS (2000/0.45) and sense PMOS (2/0.45) |
-| ilim | ip/ilim.spice | sense drain held at VOUT, threshold from VREF over rppd, integrator, degenerated PMOS into FB |
+| ilim | ip/ilim.spice | sense drain held at VOUT, threshold from VREF over rppd, integrator, degenerated PMOS into FB; while disabled the integrator falls to a PMOS threshold above VOUT and the injection is cut, so the output starts at the limit |
 | fbdiv | ip/fbdiv.spice | rppd string of 33.33, 18.67 and 41.34 kohm with NMOS tap switches, and a 7-bit DAC at its foot: sections of 105 ohm to 6.72 kohm, 10 um wide, the LSB at GND, each with a series and a shunt 200u/0.45u NMOS |
 
 ip/eskora_ldo.spice connects the blocks. Every block is a hand-written SPICE subcircuit of sg13_hv MOS,
@@ -138,7 +138,7 @@ build/layout/CELL.gds during the build. No GDS is committed.
 | Block | Script | Matching | Area | Picture |
 |---|---|---|---|---|
 | ota | layout/ota.py | input pair as eight units in ABBAABBA, load mirror and its copies in two rows turned 180 degrees about the centre, dummies at the row ends | 5,538 um2 | doc/ota_layout.png |
-| rfilt | layout/rfilt.py | Mr as the centre unit of a 7 by 13 array of Mb units in one guard ring, each 1:100 mirror as a stack of ten units in series centred among its ten parallel units in one row, Cf as 20 units under one plate | 98,799 um2 | doc/rfilt_layout.png |
+| rfilt | layout/rfilt.py | Mr as the centre unit of a 9 by 9 array with the 80 Mb units in one guard ring, each 1:100 mirror as a stack of ten units in series centred among its ten parallel units in one row, Cf as 20 units under one plate | 76,954 um2 | doc/rfilt_layout.png |
 
 signoff/ota.toml and signoff/rfilt.toml are the configurations of kind analog that run the kit's DRC
 and LVS on each block, extract it, and judge the block's locked row (phase margin with the extracted
@@ -166,10 +166,9 @@ which CI does not install).
 The decks that measure at an operating point do not take ngspice's first answer. Each runs a
 power-up transient with the bypass closed in an ngspice process of its own (benches/settle.sh, which
 tries tighter steps when one stops), loads itself again with the node voltages at its end as
-nodesets, and converges by Newton from there. The filter bench does the same inside its own run
-(benches/nodesets.sh), because its power-up also times the charge of Cf. The figure is left out when REFF
-ends more than 0.1 mV from VREF, because ngspice's transient fallback reads plausible numbers from an
-unsettled filter.
+nodesets, and converges by Newton from there; the filter bench times the charge of Cf in a short
+transient of its own from that point. The figure is left out when REFF ends more than 0.1 mV from
+VREF, because ngspice's transient fallback reads plausible numbers from an unsettled filter.
 
 The error bench also trims each mismatch sample, so the trimmed_error row shares its runs and its
 mismatch draw (benches/trim_search.ngs). From the settled point at the corner, a dc sweep of
@@ -181,7 +180,15 @@ six), and the search ends on the best of them. Code 0 is read again, and the cho
 reached at the corner from its settled point in steps of at most eight codes. Every copy reads the
 deck with the sample's seed, so it holds the same part, and is checked against the reading that led to
 it within 0.005% of the output; every point has the REFF check. The trim bench runs the same search
-without mismatch at VREF 2.5% low and high, and reads every code at the corner for the steps.
+without mismatch at VREF 2.5% low and high. The steps between codes are set by the divider and the
+DAC alone, so benches/dac.sp reads every code in fbdiv and the DAC latches with FB held by an ideal
+loop, each from nodesets that put every latch in the state that its input sets, and checks every
+latch against its input.
+
+The start-up and func decks run the sequencer in Icarus through d_cosim on a digital 1 MHz clock. The
+peaks of the pass current are read in benches/inrush.sp, which drives BYP from RDY as the sequencer
+does and has no Icarus model, because a step that ngspice takes back after the model has seen a clock
+edge stops the co-simulation ("time reversal"), and the start-up deck met that at 20 mA.
 
 The project needs these tools, all present on the machine image: ngspice 45 with XSPICE and d_cosim,
 Icarus Verilog 13, tclsh, GNU make, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the
