@@ -216,9 +216,9 @@ off, and ran single benches on the schematic at tt, ff_cold, ss_hot and ss_cold.
        when RANGE rises while enabled, because REFF reaches VREF within 3 to 5 us and the limit
        integrator needs microseconds to act.
      - degrades
-     - While disabled, the limit integrator falls to a PMOS threshold above VOUT (to about 0.6 V into
-       an empty output) and a PMOS switch cuts its injection into FB, so at enable FB is held high and
-       vint rises into the limit before the pass device conducts. Its capacitor is returned to GND.
+     - While disabled, the limit integrator waits at GND and a PMOS switch cuts its injection into
+       FB, so at enable FB is held high and vint rises into the limit before the pass device
+       conducts. Its capacitor is returned to GND, so that VIN arriving after EN does not lift it.
        The start-up peak is 26.0 to 40.1 mA at every corner, both ranges, 0 and 20 mA, against 219 to
        376 mA before. The RANGE rise is not changed: 96 to 345 mA, open in signoff/pending as
        range_current. The hard short still peaks at 110 to 378 mA (fast_clamp). A fresh review of
@@ -434,10 +434,11 @@ Review of the start-up at the current limit
 Before the start-up change was built into the signed-off circuit, one reviewer who had no part in it
 read the specification, the plan and the proposal (vint held at GND while disabled through an NMOS on
 ENB_H, and the injection into FB cut by a PMOS on ENB_H), and ran the inrush bench and decks of its
-own on the schematic at every corner, against the previous ilim. The circuit was then revised and
-the reviewer's decks run again on it: the integrator capacitor is returned to GND, and while
-disabled vint falls through a diode-connected PMOS to a threshold above VOUT rather than to GND. The
-revision itself was not given to a second reviewer.
+own on the schematic at every corner, against the previous ilim. The circuit was then revised: the
+integrator capacitor is returned to GND (F1). Holds that let vint fall only to VOUT or to a threshold
+above it (F3) were tried and withdrawn (failures.rst, hold of the limit integrator). The revision was
+not given to a second reviewer; its figures below come from the inrush bench with the review's
+conditions.
 
 .. list-table::
    :header-rows: 1
@@ -471,12 +472,11 @@ revision itself was not given to a second reviewer.
        pass device off for 24 to 26 us and the output 512 to 554 mV low (50 to 56 mV before the
        change), and 0.2 us off 526 mV.
      - degrades
-     - vint now falls only to a PMOS threshold above VOUT. The reviewer's decks read 54.6 mV (tt),
-       56.5 mV (ss_cold) and 95.5 mV (ff_cold) for 2 us off and 14.9 mV for 0.2 us off at tt. On the
-       2.5 V range at 20 mA, 2 us off gives a dip of 50 to 63 mV and a peak of 57 to 209 mA at
-       every corner; after 50 us off the output has fallen to 1.44 to 1.47 V and the peak is 38 to
-       342 mA, as high as an enable into a charged output was before the change. Open in
-       signoff/pending as reenable_peak.
+     - Not mended. A hold to VOUT or to a threshold above it brought the dip back to 54 to 95 mV, but
+       gave the circuit a second operating point under a current load and a floating node, and was
+       withdrawn. On the 2.5 V range at 20 mA, EN low for 2 us leaves the output 550 to 628 mV low,
+       and for 50 us 1.36 to 1.44 V low, most of it the fall while disabled; the peak after enable
+       stays at 33 to 40 mA. Open in signoff/pending as reenable_dip.
      - inrush ``--at en_off=2u,50u --at range=1 --at iload=0.02``, every corner.
    * - F4
      - No row read the inrush bench, it started only from all nodes at 0 V, and it printed no figure

@@ -487,3 +487,28 @@ R25B_H behind 200 kohm and 1 pF (inrush bench, range 0 at 0 and 20 mA, every cor
 The peak comes within the first few tenths of a microsecond, so vint must move at once, and only to
 the level where the injection device starts to conduct. That needs a clamp to a replica of its
 threshold, which has not been built. The row range_peak is a stretch row and stays missed.
+
+Hold of the limit integrator
+----------------------------
+With vint held at GND while disabled, EN taken low for only 2 us at 20 mA restarts the integrator
+from GND, and the pass device stays off until vint has risen into the limit, so the output falls
+about 0.55 V (design review, F3). Three holds that let vint fall only as far as the output needs were
+tried (inrush bench and the reviewer's decks, schematic):
+
+- An NMOS from vint to VOUT on ENB_H brought the dip after 2 us off to 53 to 223 mV.
+- The same with a diode-connected PMOS in series, so that vint stops a threshold above VOUT,
+  brought it to 54 to 95 mV. While enabled the node between the two floated between two leakages,
+  and in a whole check 119 of the 300 error runs fell to gmin and source stepping at ss_cold and
+  gave no trimmed figure; a PMOS that ties the node to vint while enabled mended that. But the NMOS
+  to VOUT, off with its gate at 0 V while enabled, turns on when a current load pulls VOUT below
+  about -0.5 V, and so gave the regulator a second operating point: in one error run at ff_hot the
+  temperature sweep of the trim search ended with VOUT at -1.99 V and a regulator held off by its own
+  limit, which passed the REFF check.
+- A PMOS from vint to VOUT on EN_H cannot turn on while enabled, but into an empty output it leaves
+  vint a threshold above GND, and two of the 30 inrush and re-enable transients stopped with a time
+  step too small.
+
+The hold is at GND again, and the dip is open. The inrush transient now runs in a process of its
+own (benches/transient.sh), which tries a 0.1 us step and then a tighter tolerance when one stops,
+as the power-up continuation does: with the hold at GND two of its 20 first tries stopped at the
+enable edge or at the pass device's turn-on.
