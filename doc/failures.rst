@@ -505,7 +505,7 @@ tried (inrush bench and the reviewer's decks, schematic):
   temperature sweep of the trim search ended with VOUT at -1.99 V and a regulator held off by its own
   limit, which passed the REFF check.
 - A PMOS from vint to VOUT on EN_H cannot turn on while enabled, but into an empty output it leaves
-  vint a threshold above GND, and two of the 30 inrush and re-enable transients stopped with a time
+  vint a threshold above GND, and two of 25 inrush and re-enable transients stopped with a time
   step too small.
 
 The hold is at GND again, and the dip is open. The inrush transient now runs in a process of its
