@@ -272,19 +272,18 @@ Enable
    While EN is low, the bias is off, GATE is pulled to VIN and the pass device is off. The quiescent
    current is then leakage. When EN and RDY are both high, BYP closes at once, without a clock, and
    the filter capacitor charges from VREF in 3 to 5 us (filter bench, t_charge_us). While EN is low
-   the current limit's integrator falls to a PMOS threshold above VOUT, and its injection into FB is
-   cut. At enable into an empty output the injection holds FB above REFF, the integrator rises into
-   the limit, and the pass device starts under it: the VIN current peaks at 26 to 40 mA at every
-   corner, both ranges, 0 and 20 mA (inrush bench, schematic, check). The output is within 1% of its
-   final value 200 us after enable. BYP opens 160 clocks later, with the output in regulation, and the
-   filter holds REFF from then on.
+   the current limit's integrator waits at GND, and its injection into FB is cut. At enable the
+   injection holds FB above REFF, the integrator rises into the limit, and the pass device starts
+   under it: the VIN current peaks at 26 to 40 mA at every corner, both ranges, 0 and 20 mA (inrush
+   bench, schematic, check). The output is within 1% of its final value 200 us after enable. BYP
+   opens 160 clocks later, with the output in regulation, and the filter holds REFF from then on.
 
-   Into a charged output the integrator starts near the injection's turn-on. With 20 mA on the 2.5 V
-   range, EN low for 2 us leaves a dip of 50 to 63 mV and a peak of 57 to 209 mA, and EN low for
-   50 us, when the output has fallen to about 1.45 V, a peak of 38 to 342 mA (inrush bench with
-   en_off, schematic, design review). With EN already high while VIN ramps up, the peak is 35 to 40 mA
-   for a 5 us ramp and 56 to 80 mA for a 100 us ramp, because the error amplifier drives GATE before
-   RDY rises (inrush bench with vin_delay, schematic, design review).
+   The integrator starts from GND whatever the output holds, so EN taken low briefly costs a dip:
+   with 20 mA on the 2.5 V range, 2 us off leaves the output 550 to 628 mV low before it returns,
+   with the VIN current at most 37 mA (inrush bench with en_off, schematic, design review F3). With EN
+   already high while VIN ramps up, the peak is 35 to 40 mA for a 5 us ramp and 56 to 80 mA for a
+   100 us ramp, because the error amplifier drives GATE before RDY rises (inrush bench with
+   vin_delay, schematic, design review F1).
 
 RANGE changed while enabled
    The sequencer switches the DAC to the other range's code within gate delays. A rising output
