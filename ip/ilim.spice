@@ -40,10 +40,9 @@ xmpt pth pth VIN VIN sg13_hv_pmos w=20u l=2u
 xmpto vint pth VIN VIN sg13_hv_pmos w=2u l=2u            ; a tenth of the threshold into vint
 
 * integrator, the dominant pole of the limit loop
-* the loop through the OTA has a gain near a thousand, so only an integrator keeps it stable and exact.
-* The capacitor is returned to GND, so that vint stays low while VIN ramps up with EN already high
-xci1 vint GND cap_cmim w=50u l=50u                       ; two units, 7.5 pF, 83 deg into a short at ff_cold
-xci2 vint GND cap_cmim w=50u l=50u
+* the loop through the OTA has a gain near a thousand, so only an integrator keeps it stable and exact
+xci1 vint VIN cap_cmim w=50u l=50u                       ; two units, 7.5 pF, 83 deg into a short at ff_cold
+xci2 vint VIN cap_cmim w=50u l=50u
 
 * start-up from the limiting state: vint waits at GND while disabled, so at enable xmt holds FB high
 * and vint rises into the limit before the pass device conducts. A hold to VOUT instead gave the
