@@ -281,9 +281,9 @@ Enable
    The integrator starts from GND whatever the output holds, so EN taken low briefly costs a dip:
    with 20 mA on the 2.5 V range, 2 us off leaves the output 550 to 628 mV low before it returns,
    with the VIN current at most 37 mA (inrush bench with en_off, schematic, design review F3). With EN
-   already high while VIN ramps up, the peak is 35 to 40 mA for a 5 us ramp and 56 to 80 mA for a
-   100 us ramp, because the error amplifier drives GATE before RDY rises (inrush bench with
-   vin_delay, schematic, design review F1).
+   already high while VIN ramps up, the integrator rises with VIN and the start-up is not held: the
+   peak is 219 to 375 mA for a 5 us ramp and 99 to 115 mA for a 100 us ramp (design review F1, the
+   reviewer's runs, schematic), so EN should follow VIN.
 
 RANGE changed while enabled
    The sequencer switches the DAC to the other range's code within gate delays. A rising output

@@ -218,7 +218,7 @@ off, and ran single benches on the schematic at tt, ff_cold, ss_hot and ss_cold.
      - degrades
      - While disabled, the limit integrator waits at GND and a PMOS switch cuts its injection into
        FB, so at enable FB is held high and vint rises into the limit before the pass device
-       conducts. Its capacitor is returned to GND, so that VIN arriving after EN does not lift it.
+       conducts.
        The start-up peak is 26.0 to 40.1 mA at every corner, both ranges, 0 and 20 mA, against 219 to
        376 mA before. The RANGE rise is not changed: 96 to 345 mA, open in signoff/pending as
        range_current. The hard short still peaks at 110 to 378 mA (fast_clamp). A fresh review of
@@ -434,10 +434,9 @@ Review of the start-up at the current limit
 Before the start-up change was built into the signed-off circuit, one reviewer who had no part in it
 read the specification, the plan and the proposal (vint held at GND while disabled through an NMOS on
 ENB_H, and the injection into FB cut by a PMOS on ENB_H), and ran the inrush bench and decks of its
-own on the schematic at every corner, against the previous ilim. The circuit was then revised: the
-integrator capacitor is returned to GND (F1). Holds that let vint fall only to VOUT or to a threshold
-above it (F3) were tried and withdrawn (failures.rst, hold of the limit integrator). The revision was
-not given to a second reviewer; its figures below come from the inrush bench with the review's
+own on the schematic at every corner, against the previous ilim. Revisions for F1 and F3 were then
+tried and withdrawn (failures.rst, hold of the limit integrator), so the circuit stands as proposed;
+the figures below come from the reviewer's runs and from the inrush bench with the review's
 conditions.
 
 .. list-table::
@@ -454,11 +453,12 @@ conditions.
        VIN, carried vint up with VIN to 2.15 to 2.64 V at RDY, and the inrush was the old one (219 to
        375 mA with a 5 us ramp, 99 to 115 mA with a 100 us ramp).
      - blocks the mode
-     - The capacitor is returned to GND, so vint stays near 0 V until the threshold copy charges it.
-       With a 5 us ramp 15 us after EN the peak is 35.3 to 39.6 mA at every corner (20 mA, 2.5 V
-       range). With a 100 us ramp it is 56 to 80 mA, because the error amplifier drives GATE before
-       RDY rises; open in signoff/pending as vin_late_peak.
-     - inrush ``--at vin_delay=15u --at vin_ramp=5u,100u --at range=1 --at iload=0.02``, every corner.
+     - Not mended. With the capacitor returned to GND, vint stayed near 0 V and the peak was 35 to
+       40 mA for a 5 us ramp and 56 to 80 mA for a 100 us ramp (20 mA, 2.5 V range, every corner),
+       but in a whole check three runs then lost their operating point, and the change was
+       withdrawn. Open in signoff/pending as vin_late_peak.
+     - the reviewer's decks; inrush ``--at vin_delay=15u --at vin_ramp=5u,100u --at range=1 --at
+       iload=0.02`` for the withdrawn change.
    * - F2
      - The model bench and the limit-loop review deck still instantiated ilim with its old ports, so
        the model rows read "not measured" and the deck did not run.

@@ -508,7 +508,15 @@ tried (inrush bench and the reviewer's decks, schematic):
   vint a threshold above GND, and two of 25 inrush and re-enable transients stopped with a time
   step too small.
 
-The hold is at GND again, and the dip is open. The inrush transient now runs in a process of its
+The hold is at GND again, and the dip is open.
+
+The integrator capacitor was also returned to GND, so that vint stays low while VIN ramps up with EN
+already high (design review, F1); the peak of that case fell from 219 to 375 mA to 35 to 40 mA for a
+5 us ramp. In a whole check three runs then lost their operating point: one error run at ff_hot,
+whose operating point at 27 C fell through gmin and source stepping to a failed transient fallback,
+the model bench's regulator at ss_hot, which converged only by the transient fallback, and the iq
+transient under the planted bias fault, which stopped with a time step too small at the bypass edge,
+so the fault was no longer caught. With the capacitor on VIN all three pass, and it is back there. The inrush transient now runs in a process of its
 own (benches/transient.sh), which tries a 0.1 us step and then a tighter tolerance when one stops,
 as the power-up continuation does: with the hold at GND two of its 20 first tries stopped at the
 enable edge or at the pass device's turn-on.
