@@ -26,8 +26,11 @@ cout vout esr 1u
 resr esr 0 10m
 
 .control
-option reltol=1e-4
-tran 0.5u 350u 0 5u uic
+* this process solves the state at t = 0, every supply at 0 V, and the transient from there runs in
+* a process of its own, which tries tighter steps when one stops
+op
+shell sh $ROOT/benches/transient.sh iq 350u 5u 1u vin#branch
+load iq.raw
 meas tran iq_avg avg i(vin) from=300u to=350u
 let iq_ua = -iq_avg*1e6
 print iq_ua

@@ -390,6 +390,8 @@ if \$?trim_point
   * a copy at an end code, measured by the deck that loaded it
 else
 if \$?settled
+  * Newton from the nodesets can need more than its default 100 iterations, as in the filter bench
+  option itl1=5000
   op
   if abs(v(xdut.reff) - v(vref)) gt 1e-4
     echo \"settle: REFF is more than 0.1 mV from VREF, so the operating point is not the true one\"
