@@ -353,7 +353,13 @@ foreach {range vout} $nominal {
     set trimmed {}
     foreach trim $end_trims {
         set code [dac_code $range $trim]
-        append trimmed "    shell sh $root/benches/test_point.sh settle.ic trim_code.cir trim=$trim
+        set half [expr {$trim / 2}]
+        append trimmed "    shell sh $root/benches/test_point.sh settle.ic trim_code.cir trim=$half
+    source trim_code.cir
+    option reltol=1e-6 vntol=1e-9 itl1=500
+    op
+    wrnodev trim_half.ic
+    shell sh $root/benches/test_point.sh trim_half.ic trim_code.cir trim=$trim
     source trim_code.cir
     option reltol=1e-6 vntol=1e-9 itl1=500
     dc iload 0 1m 0.25m
@@ -401,9 +407,10 @@ if \$?settled
     * small steps, because a 5 mA step let the continuation jump to a second solution at ff_hot
     dc iload 0 20m 0.25m
     wrdata regulator.txt v(vout)
-    * each end code in a copy whose latches start in the code's state, from the nodesets at no
-    * load, continued to 1 mA, because a fresh start at 1 mA went to a second solution at code 95;
-    * the default tolerances leave REFF off its true value
+    * each end code in a copy whose latches start in the code's state, from the solution at half
+    * the trim, because a jump from code 63 to 127 failed at ss_hot; then continued from no load to
+    * 1 mA, because a fresh start at 1 mA went to a second solution at code 95; the default
+    * tolerances leave REFF off its true value
     set trim_point
 $trimmed  end
 else

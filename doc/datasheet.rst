@@ -111,8 +111,8 @@ its limit.
      - within 2%
      - schematic, check
    * - Output error at 1 mA, mean and 3 sigma of 30 mismatch samples, untrimmed
-     - +0.50%
-     - ff_hot, 1.8 V
+     - +0.58%
+     - ff_hot, 2.5 V
      - within 2%
      - schematic, check
    * - Load regulation, output error at 0 and 20 mA (the project's own)
@@ -146,18 +146,18 @@ its limit.
      - at least 30 dB
      - schematic, check
    * - Output noise, 10 Hz to 100 kHz, 10 mA, 2.5 V range, estimated from .noise
-     - 55.0 uVrms
+     - 55.1 uVrms
      - ss_hot
      - at most 90 uVrms
      - schematic, check
    * - Quiescent current at no load
-     - 115.5 uA
+     - 116.7 uA
      - tt, 2.5 V
      - at most 120 uA
      - schematic, check
    * - Start-up, distance 200 us after enable from the operating point with the bypass open
-     - 0.011%
-     - ff_cold, 2.5 V
+     - 0.012%
+     - ff_cold, 1.8 V
      - at most 1%
      - schematic, check
    * - Undershoot, 1 to 20 mA in 1 us, 10 mohm and 0.3 ohm (stretch)
@@ -166,22 +166,34 @@ its limit.
      - at most 40 mV
      - schematic, check
    * - Current limit, onset, into 10 ohm and into a short
-     - 38.2 to 47.9 mA
+     - 38.2 to 48.0 mA
      - ss_cold, ff_hot
      - 30 to 60 mA
      - schematic, check; 31.8 to 54.2 mA at the crossings
+   * - Peak VIN current from enable into the empty output, both ranges, 0 and 20 mA (the project's
+       own)
+     - 26.0 to 40.1 mA
+     - ff_cold, 2.5 V
+     - at most 60 mA
+     - schematic, check (inrush)
+   * - Peak VIN current when RANGE rises from 1.8 to 2.5 V while enabled, 0 and 20 mA (the project's
+       own, stretch)
+     - 96 to 345 mA
+     - ff_cold
+     - at most 60 mA (missed)
+     - schematic, check (inrush)
    * - Peak pass current, 0.1 ohm short in 1 us at 20 mA (the project's own, stretch)
-     - 110 to 378 mA in 8 of 10 runs
+     - 110 to 378 mA
      - ff_cold
      - at most 120 mA (missed)
-     - schematic, check; the other two runs stopped in their power-up
-   * - Filter resistance, and over 30 mismatch samples
-     - 266 Mohm, 257 Mohm
-     - ss_hot, tt
+     - schematic, check
+   * - Filter resistance, and over 30 mismatch samples at tt and at ss_hot
+     - 237 Mohm, 255 Mohm
+     - ss_hot, ss_hot
      - at most 300 Mohm
      - schematic, check
    * - Filter corner
-     - 13.5 Hz
+     - 15.2 Hz
      - ff_cold
      - at most 20 Hz
      - extracted rfilt, check (rfilt)
@@ -213,7 +225,7 @@ its limit.
      -
      - model, check
    * - Model against transistors, 0 to 20 mA, both ranges
-     - 1.32 mV
+     - 1.33 mV
      - ss_hot
      - at most 5 mV
      - model against the schematic, check
@@ -317,7 +329,7 @@ Dropout and its recovery
 Overload and short
    The current limit engages between 30 and 60 mA and holds the output current through the error
    amplifier, so the limit loop shares the output pole. A 0.1 ohm short applied in 1 us from 20 mA
-   passes a peak of 110 mA (ss_hot) to 378 mA (ff_cold) for 4 to 26 us (short bench, schematic, check) before the limit integrator takes over, and the
+   passes a peak of 110 mA (ss_hot) to 378 mA (ff_cold) for 4 to 28 us (short bench, schematic, check) before the limit integrator takes over, and the
    output recovered to regulation when a 40 us short was removed at tt, ss_hot and ff_cold (a single
    run of a variant of the short bench, schematic).
 
@@ -349,35 +361,37 @@ on both sides of the nominal output, and the best code read is kept; it takes tw
      - Limit (the project's own)
      - Source and run
    * - Output error at 1 mA after trim, every one of 30 mismatch samples, both ranges
-     - -0.071 to +0.115%
-     - ff_hot, 1.8 V
+     - -0.074 to +0.108%
+     - ff_hot, 2.5 V
      - within 0.25%
      - schematic, check
    * - Output error after trim with VREF at 1.17 and 1.23 V, no mismatch, both ranges
-     - -0.047 to +0.095%
+     - -0.047 to +0.096%
      - ff_hot, 2.5 V
      - within 0.25%
      - schematic, check
    * - Step between neighbouring codes, all 64 codes, both ranges
-     - 0.0856 to 0.1322%
+     - 0.0864 to 0.1322%
      - ss_hot 1.8 V, ff_cold 2.5 V
      - 0.08 to 0.14%
-     - schematic, check
+     - fbdiv and the DAC latches with FB held by an ideal loop, schematic, check (dac)
    * - Trim range of the output, codes -32 to +31
      - -3.07 to +3.58% (1.8 V), -3.43 to +3.75% (2.5 V)
      - tt only
      - at least -3 to +3% (the plan's)
      - schematic, ``signoff sim signoff/eskora.toml trim --corner tt``
    * - Model against transistors at codes -32 and +31, both ranges
-     - 3.74 mV
+     - 3.75 mV
      - ff_hot
      - at most 5 mV
      - model against the schematic, check
 
 .. figure:: trim_codes.png
 
-   Output error against the trim code at tt and 1 mA on both ranges, from the trim bench's sweep of
-   every code (schematic with rfilt and ota extracted, curves).
+   Output error against the trim code at tt and 1 mA on both ranges, from the earlier trim bench's
+   sweep of every code in the whole regulator (schematic with rfilt and ota extracted, run "curves"
+   of commit 1099d06). The steps are now read by the dac bench, whose steps agree with that sweep's
+   within 0.0011% at every corner.
 
 Real-number model
 -----------------

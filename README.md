@@ -28,7 +28,7 @@ with the other blocks as schematics.
 
 ## Results
 
-The figures below were made by `bash .ci/run` in a fresh clone with an empty HOME at commit 1099d06
+The figures below were made by `bash .ci/run` in a fresh clone with an empty HOME at commit d78c6e0
 (run "check", which calls `make check`), at the five locked corners:
 tt (3.3 V, 27 C), ss_cold and ss_hot (2.9 V, -40 and 125 C, high passives), ff_cold and ff_hot (3.6 V,
 -40 and 125 C, low passives). In signoff/eskora.toml every row simulates the drawn rfilt and ota from
@@ -41,41 +41,44 @@ the ports, the curves, the modes and the model's long records.
 |---|---|---|---|---|---|
 | regulates_tt, output error at 1 mA, sequencer in the loop | -0.041% | tt, 2.5 V | within 2% | schematic, rfilt and ota extracted | met |
 | regulates, the same at every corner | -0.065% | ss_hot, 2.5 V | within 2% | schematic, rfilt and ota extracted | met |
-| error, 1 mA, mean and 3 sigma of mismatch (30 samples, five corners) | +0.50% | ff_hot, 1.8 V | within 2% | schematic, rfilt and ota extracted | met |
-| trimmed_error, the same 300 runs after each sample's trim at 27 C and 3.3 V, every sample (the project's own) | -0.071 to +0.115% | ff_hot, 1.8 V | within 0.25% | schematic, rfilt and ota extracted | met |
-| trim_range, trimmed error without mismatch at VREF 1.17 and 1.23 V (the project's own) | -0.047 to +0.095% | ff_hot, 2.5 V, 1.17 V | within 0.25% | schematic, rfilt and ota extracted | met |
-| trim_step_min and trim_step_max, step between neighbouring codes, all 64 codes (the project's own) | 0.0856 to 0.1322% | ss_hot 1.8 V, ff_cold 2.5 V | 0.08 to 0.14% | schematic, rfilt and ota extracted | met |
+| error, 1 mA, mean and 3 sigma of mismatch (30 samples, five corners) | +0.58% | ff_hot, 2.5 V | within 2% | schematic, rfilt and ota extracted | met |
+| trimmed_error, the same 300 runs after each sample's trim at 27 C and 3.3 V, every sample (the project's own) | -0.074 to +0.108% | ff_hot, 2.5 V | within 0.25% | schematic, rfilt and ota extracted | met |
+| trim_range, trimmed error without mismatch at VREF 1.17 and 1.23 V (the project's own) | -0.047 to +0.096% | ff_hot, 2.5 V, 1.17 V | within 0.25% | schematic, rfilt and ota extracted | met |
+| trim_step_min and trim_step_max, step between neighbouring codes, all 64 codes (the project's own) | 0.0864 to 0.1322% | ss_hot 1.8 V, ff_cold 2.5 V | 0.08 to 0.14% | schematic of fbdiv and the DAC latches, FB held by an ideal loop (dac bench) | met |
 | dropout, 20 mA, 2.5 V range | 188.4 mV | ss_hot | at most 350 mV | schematic, rfilt and ota extracted | met |
 | phase_margin, 0.1 to 20 mA, both ESRs, both ranges | 84.2 deg | ss_cold, 20 mA, 10 mohm | at least 45 deg | schematic, rfilt and ota extracted; signoff/ota.toml passed DRC, LVS and this row on the extracted OTA | met |
-| startup, distance from the operating point with the bypass open, 200 us after enable | 0.011% | ff_cold, 2.5 V | at most 1% | schematic, rfilt and ota extracted | met |
+| startup, distance from the operating point with the bypass open, 200 us after enable | 0.012% | ff_cold, 1.8 V | at most 1% | schematic, rfilt and ota extracted | met |
 | psrr_1k, 20 mA, 1.8 V range | 56.6 dB | ss_hot | at least 50 dB | schematic, rfilt and ota extracted | met |
-| noise, 10 Hz to 100 kHz, 10 mA, 2.5 V range (from .noise) | 55.0 uVrms | ss_hot | at most 90 uVrms | schematic, rfilt and ota extracted | met |
-| iq, no load | 115.5 uA | tt, 2.5 V | at most 120 uA | schematic, rfilt and ota extracted | met |
+| noise, 10 Hz to 100 kHz, 10 mA, 2.5 V range (from .noise) | 55.1 uVrms | ss_hot | at most 90 uVrms | schematic, rfilt and ota extracted | met |
+| iq, no load | 116.7 uA | tt, 2.5 V | at most 120 uA | schematic, rfilt and ota extracted | met |
 | undershoot, 1 to 20 mA in 1 us (stretch) | 30.9 mV | ss_hot, 2.5 V | at most 40 mV | schematic, rfilt and ota extracted | met |
 | undershoot_esr, the same at 0.3 ohm ESR (stretch, the project's own) | 30.9 mV | ss_hot, 2.5 V | at most 40 mV | schematic, rfilt and ota extracted | met |
 | psrr_100k (stretch) | 54.3 dB | ss_hot | at least 30 dB | schematic, rfilt and ota extracted | met |
-| filter_r, pseudo-resistor | 266 Mohm | ss_hot | at most 300 Mohm | schematic, rfilt and ota extracted | met |
-| filter_r_mismatch, every one of 30 samples (the project's own) | 256.7 Mohm | tt, sample 6 | at most 300 Mohm | schematic, rfilt and ota extracted | met |
-| filter_corner | 13.5 Hz | ff_cold | at most 20 Hz | schematic, rfilt and ota extracted; signoff/rfilt.toml passed DRC, LVS and this row on the extracted filter | met |
-| current_limit, onset, 10 ohm and short, both ranges | 38.2 to 47.9 mA | ss_cold, ff_hot | 30 to 60 mA | schematic, rfilt and ota extracted | met |
-| limit_stability, ripple into 10 ohm | 0.17% | ss_hot | at most 5% | schematic, rfilt and ota extracted | met |
+| filter_r, pseudo-resistor | 237 Mohm | ss_hot | at most 300 Mohm | schematic, rfilt and ota extracted | met |
+| filter_r_mismatch, every one of 30 samples at tt and at ss_hot (the project's own) | 255.4 Mohm | ss_hot, sample 23 | at most 300 Mohm | schematic, rfilt and ota extracted | met |
+| filter_corner | 15.2 Hz | ff_cold | at most 20 Hz | schematic, rfilt and ota extracted; signoff/rfilt.toml passed DRC, LVS and this row on the extracted filter | met |
+| current_limit, onset, 10 ohm and short, both ranges | 38.2 to 48.0 mA | ss_cold, ff_hot | 30 to 60 mA | schematic, rfilt and ota extracted | met |
+| limit_stability, ripple into 10 ohm | 0.18% | ss_hot | at most 5% | schematic, rfilt and ota extracted | met |
 | bias_startup, enable step and 100 us VIN ramp | 2.5 us | ss_hot | at most 20 us | schematic | met |
 | loadreg, 0 and 20 mA, both ranges (the project's own) | -1.30% | ss_hot, 20 mA | within 2% | schematic, rfilt and ota extracted | met |
 | dropout_overshoot, VIN back from 2.4 V in 1 us, 2.5 V range, 0 and 20 mA (the project's own) | 0.003% | ff_hot, 0 mA | at most 1% | schematic, rfilt and ota extracted | met |
-| model_agreement, model against transistors, 0 to 20 mA, both ranges | 1.32 mV | ss_hot | at most 5 mV | model against the schematic, rfilt and ota extracted | met |
-| trim_agreement, the same at 1 mA and trim codes -32 and +31 (the project's own) | 3.74 mV | ff_hot | at most 5 mV | model against the schematic, rfilt and ota extracted | met |
+| model_agreement, model against transistors, 0 to 20 mA, both ranges | 1.33 mV | ss_hot | at most 5 mV | model against the schematic, rfilt and ota extracted; `signoff sim ... model` at every corner, commit after d78c6e0 (that check lost ss_hot) | met |
+| trim_agreement, the same at 1 mA and trim codes -32 and +31 (the project's own) | 3.75 mV | ff_hot | at most 5 mV | model against the schematic, rfilt and ota extracted; the same run | met |
 | seq_failures and seq_checks, sequencer bench around the model | 0 of 203 | | 0 failures | RTL and model in Icarus | met |
 | seq_reset, unknown outputs after reset | 0 | | 0 | RTL in Icarus | met |
 | flow_violations, flow_setup, flow_hold | 0, 99.1 ns, 0.21 ns | slow (setup), fast (hold) | 0, at least 0, at least 0 | routed sequencer, stock OpenROAD flow | met |
-| short_peak, 0.1 ohm short in 1 us at 20 mA (stretch, the project's own) | 110 to 378 mA in 8 of 10 runs | ff_cold, 1.8 V | at most 120 mA | schematic, rfilt and ota extracted | missed, open as fast_clamp |
+| startup_peak, VIN current from enable into the empty output, both ranges, 0 and 20 mA (the project's own) | 26.0 to 40.1 mA | ff_cold, 2.5 V, 0 mA | at most 60 mA | schematic, rfilt and ota extracted (inrush bench) | met |
+| range_peak, VIN current when RANGE rises while enabled, 0 and 20 mA (stretch, the project's own) | 96 to 345 mA | ff_cold, 20 mA | at most 60 mA | schematic, rfilt and ota extracted (inrush bench) | missed, open as range_current |
+| short_peak, 0.1 ohm short in 1 us at 20 mA (stretch, the project's own) | 110 to 378 mA | ff_cold, 2.5 V | at most 120 mA | schematic, rfilt and ota extracted | missed, open as fast_clamp |
 
 The start-up row's final value is now the same circuit's operating point with the bypass open, so a
-step frozen on Cf when the bypass opens counts against it; REFF stood 0.072 to 0.182 mV below VREF
+step frozen on Cf when the bypass opens counts against it; REFF stood 0.073 to 0.187 mV below VREF
 200 us after enable (reff_200us_mv). The flow's setup slack of 99.1 ns is the trim map's combinational
 path from the trim inputs to TRIM[6:0], which the flow times against 100 ns; the clocked BYP path
-keeps 899 ns. Of the short bench's ten runs, two stopped with a time step too small (ff_cold on the
-2.5 V range at the bypass edge, ff_hot on the 1.8 V range at the enable edge), so the stretch row
-reads "not measured".
+keeps 899 ns. While disabled, the current limit's integrator waits at GND, so at enable the pass
+device starts under the limit; the RANGE rise, the hard short and a brief EN low are not covered by
+that, and their figures are open in signoff/pending (range_current, fast_clamp, reenable_dip), as is
+a start with VIN arriving after EN (vin_late_peak).
 
 The two undershoot rows read the same because the lowest output comes about 12 us after the load edge,
 when the loop has drooped and the capacitor's current is nearly zero; the 0.3 ohm ESR changes the
@@ -202,36 +205,37 @@ signoff's DRC runs the kit's full deck, which holds both rules, and the project 
 signoff makes.
 
 The whole check (`bash .ci/run` in a fresh clone with an empty HOME, in a folder whose name holds
-capitals, run "check", commit 1099d06) took 40 min 56 s of wall time on 8 cores and 17,205
-CPU-seconds (GNU time), against a budget of 16,000 CPU-seconds: it is 1,205 over, and open in
-signoff/pending as check_time. The same circuit one commit earlier, whose search read code 0 in a copy
-of its own, took 48 min 34 s and 17,175 CPU-seconds while other simulations shared the machine. The
-record before the trim (run "before", commit 912a788, on the machine of that time) took 29 min 26 s
-and 12,651 CPU-seconds. The seconds of each bench below are the times of its runs in signoff's run
-folders, summed; each run is one single-threaded ngspice process (with its power-up in a second one),
-so they stand close to its CPU-seconds.
+capitals, run "check", commit d78c6e0) took 28 min 52 s of wall time on 8 cores and 13,082
+CPU-seconds (GNU time), within the budget of 16,000. It ended SIGNOFF PASS for ota and rfilt, and
+for eskora every row but the model bench at ss_hot, whose end trim at code 127 lost its operating
+point; the bench now reaches each end trim through half of it, which ran through on that check's own
+netlists at ss_hot (model bench by hand), but the whole check has not run again since. The run before
+the trim went in (run "before", commit 912a788) took 29 min 26 s and 12,651 CPU-seconds, and the
+first check with the trim (commit 1099d06) 40 min 56 s and 17,205. The seconds of each bench below
+are the times of its runs in signoff's run folders, summed; each run is one single-threaded ngspice
+process (with its power-up or transient in a second one), so they stand close to its CPU-seconds.
 
-| Bench of signoff/eskora.toml | Runs | Seconds, "before" | Seconds, "check" | Per run, "check" |
-|---|---|---|---|---|
-| error (30 samples, five corners, both ranges), with the trim search | 300 | 4,328 | 6,711 | 22 |
-| trim (VREF 2.5% low and high, and every code at the corner) | 30 | | 1,943 | 65 |
-| func | 10 | 1,080 | 1,350 | 135 |
-| startup | 10 | 2,324 | 1,022 | 102 |
-| loop | 60 | 755 | 979 | 16 |
-| limit | 10 | 738 | 755 | 76 |
-| step | 20 | 599 | 612 | 31 |
-| recovery | 10 | 470 | 498 | 50 |
-| loadreg | 20 | 361 | 429 | 22 |
-| model | 5 | | 379 | 76 |
-| short | 10 | 371 | 306 | 31 |
-| filter | 35 | 308 | 268 | 8 |
-| the rest (bias, psrr, noise, dropout, iq, flow) | 23 | 368 | 494 | |
+| Bench of signoff/eskora.toml | Runs | Seconds, "before" | Seconds, 1099d06 | Seconds, "check" | Per run, "check" |
+|---|---|---|---|---|---|
+| error (30 samples, five corners, both ranges), with the trim search | 300 | 4,328 | 6,711 | 6,437 | 21 |
+| loop | 60 | 755 | 979 | 829 | 14 |
+| filter (30 samples at tt and at ss_hot, and five corners) | 65 | 308 | 268 | 756 | 12 |
+| limit | 10 | 738 | 755 | 666 | 67 |
+| step | 20 | 599 | 612 | 567 | 28 |
+| trim (VREF 2.5% low and high) | 20 | | 1,943 with the steps | 475 | 24 |
+| recovery | 10 | 470 | 498 | 408 | 41 |
+| inrush | 20 | | | 358 | 18 |
+| model | 5 | | 379 | 320 | 64 |
+| short | 10 | 371 | 306 | 281 | 28 |
+| loadreg | 20 | 361 | 429 | 260 | 13 |
+| func | 10 | 1,080 | 1,350 | 231 | 23 |
+| startup | 10 | 2,324 | 1,022 | 194 | 19 |
+| dac (the trim's steps) | 10 | | | 120 | 12 |
+| the rest (bias, psrr, noise, dropout, iq, flow) | 23 | 368 | 494 | 403 | |
 
-The DAC and its latches add 56 MOS to the 358 of the circuit before it: one loadreg run at tt (1.8 V
-range, no load) took 12.3 CPU-seconds against 10.6 before the DAC went in (ngspice alone, the same run
-folder, this machine), 16% more, and every bench pays about that. The trim search adds about 8 s to
-each of the 300 error runs, most of it the reading of the copies of the deck (about 1 s each, four to
-six a run), and the step rows read 63 copies a run. The start-up bench gave back 1,300 s by dropping
-its second copy of the circuit. What is left to cut: the error runs' power-up transient (about 12 s
-of each), the copies' reading of the kit's model libraries, and the sequencer decks (func and
-startup). signoff/ota.toml and signoff/rfilt.toml took about 10 minutes of CPU together.
+Three changes paid for the new rows. The sequencer decks drive the clock as a digital oscillator, so
+a func run takes 23 s against 135 (failures.rst, clock of the sequencer decks). The trim's steps are
+read in benches/dac.sp from the divider and its latches alone, 120 s against 1,278 for 63 copies of
+the whole regulator a run. And the start-up bench's final value comes from the same circuit's
+operating point. The new inrush bench costs 358 s and the filter's samples at ss_hot about 400 s.
+The error runs still spend about 14 s of their 21 in the power-up transient.
