@@ -228,7 +228,7 @@ its limit.
      - 1.33 mV
      - ss_hot
      - at most 5 mV
-     - model against the schematic, check
+     - model against the schematic, model bench at every corner after the check
 
 Typical curves
 --------------
@@ -384,7 +384,7 @@ on both sides of the nominal output, and the best code read is kept; it takes tw
      - 3.75 mV
      - ff_hot
      - at most 5 mV
-     - model against the schematic, check
+     - model against the schematic, model bench at every corner after the check
 
 .. figure:: trim_codes.png
 

@@ -520,3 +520,13 @@ so the fault was no longer caught. With the capacitor on VIN all three pass, and
 own (benches/transient.sh), which tries a 0.1 us step and then a tighter tolerance when one stops,
 as the power-up continuation does: with the hold at GND two of its 20 first tries stopped at the
 enable edge or at the pass device's turn-on.
+
+End trims of the model bench
+----------------------------
+The model bench read each end trim in a copy of its regulator deck that started from the solution at
+code 63 with the latches set to the end code. In two whole checks at ss_hot the copy at DAC code 127
+(trim -32 on the 1.8 V range) lost its operating point to the transient fallback, while single runs
+of the same bench passed; the extracted rfilt comes out of each check with its devices in another
+order, which moves such marginal points. The bench now solves half the trim first and starts the end
+code from there; on the failing check's own netlists at ss_hot it ran through (err_mv 1.31,
+trim_agreement_mv 3.50).
