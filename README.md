@@ -29,6 +29,7 @@ with the other blocks as schematics.
 ## Results
 
 The figures below were made by `bash .ci/run` in a fresh clone with an empty HOME at commit d78c6e0
+(model rows: commit 9f0b93f)
 (run "check", which calls `make check`), at the five locked corners:
 tt (3.3 V, 27 C), ss_cold and ss_hot (2.9 V, -40 and 125 C, high passives), ff_cold and ff_hot (3.6 V,
 -40 and 125 C, low passives). In signoff/eskora.toml every row simulates the drawn rfilt and ota from
@@ -205,11 +206,15 @@ signoff's DRC runs the kit's full deck, which holds both rules, and the project 
 signoff makes.
 
 The whole check (`bash .ci/run` in a fresh clone with an empty HOME, in a folder whose name holds
-capitals, run "check", commit d78c6e0) took 28 min 52 s of wall time on 8 cores and 13,082
-CPU-seconds (GNU time), within the budget of 16,000. It ended SIGNOFF PASS for ota and rfilt, and
-for eskora every row but the model bench at ss_hot, whose end trim at code 127 lost its operating
-point; the bench now reaches each end trim through half of it, which ran through on that check's own
-netlists at ss_hot (model bench by hand), but the whole check has not run again since. The run before
+capitals, run "check", commit 9f0b93f) took 28 min 16 s of wall time on 8 cores and 12,733
+CPU-seconds (GNU time), within the budget of 16,000, and ended SIGNOFF PASS for eskora, ota and
+rfilt. signoff noted ngspice's transient fallback twice. In one error run (ff_hot, 2.5 V range,
+sample 15) the trim search's copy at 27 C reached its first point that way; every later point of
+that run, and its figures, passed the REFF check and the search's 0.005% re-reading check. In four
+inrush runs the operating point with every supply at 0 V, which that deck solves in its own process,
+did; its figures come from the transient in the other process. The row figures above are those of
+commit d78c6e0, whose check differed from this one only in the model bench at ss_hot, which then lost
+an end trim's operating point (failures.rst, end trims of the model bench). The run before
 the trim went in (run "before", commit 912a788) took 29 min 26 s and 12,651 CPU-seconds, and the
 first check with the trim (commit 1099d06) 40 min 56 s and 17,205. The seconds of each bench below
 are the times of its runs in signoff's run folders, summed; each run is one single-threaded ngspice
