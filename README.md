@@ -220,7 +220,7 @@ first check with the trim (commit 1099d06) 40 min 56 s and 17,205. The seconds o
 are the times of its runs in signoff's run folders, summed; each run is one single-threaded ngspice
 process (with its power-up or transient in a second one), so they stand close to its CPU-seconds.
 
-| Bench of signoff/eskora.toml | Runs | Seconds, "before" | Seconds, 1099d06 | Seconds, "check" | Per run, "check" |
+| Bench of signoff/eskora.toml | Runs | Seconds, "before" | Seconds, 1099d06 | Seconds, d78c6e0 | Per run, d78c6e0 |
 |---|---|---|---|---|---|
 | error (30 samples, five corners, both ranges), with the trim search | 300 | 4,328 | 6,711 | 6,437 | 21 |
 | loop | 60 | 755 | 979 | 829 | 14 |
