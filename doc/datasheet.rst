@@ -281,14 +281,20 @@ Modes
 -----
 
 Enable
-   While EN is low, the bias is off, GATE is pulled to VIN and the pass device is off. The quiescent
-   current is then leakage. When EN and RDY are both high, BYP closes at once, without a clock, and
-   the filter capacitor charges from VREF in 3 to 5 us (filter bench, t_charge_us). While EN is low
-   the current limit's integrator waits at GND, and its injection into FB is cut. At enable the
-   injection holds FB above REFF, the integrator rises into the limit, and the pass device starts
-   under it: the VIN current peaks at 26 to 40 mA at every corner, both ranges, 0 and 20 mA (inrush
-   bench, schematic, check). The output is within 1% of its final value 200 us after enable. BYP
-   opens 160 clocks later, with the output in regulation, and the filter holds REFF from then on.
+   While EN is low, the bias is off, GATE is pulled to VIN and the pass device is off. The VIN current
+   with EN low is not specified, and it is more than leakage. After EN falls from regulation, the
+   current limit's threshold branch keeps conducting, because with its tail current off nothing pulls
+   down the gate of the transistor that sets that branch's current. After VIN rises with EN low, the
+   error amplifier's output follower conducts from GATE, held at VIN, to GND until the 300 kohm load
+   and the replica diodes have pulled its gate up, which at cold takes milliseconds. No bench of this
+   project reads the VIN current with EN low. When EN and RDY are both high, BYP closes at once,
+   without a clock, and the filter capacitor charges from VREF in 3 to 5 us (filter bench,
+   t_charge_us). While EN is low the current limit's integrator waits at GND, and its injection into FB
+   is cut. At enable the injection holds FB above REFF, the integrator rises into the limit, and the
+   pass device starts under it: the VIN current peaks at 26 to 40 mA at every corner, both ranges, 0
+   and 20 mA (inrush bench, schematic, check). The output is within 1% of its final value 200 us after
+   enable. BYP opens 160 clocks later, with the output in regulation, and the filter holds REFF from
+   then on.
 
    The integrator starts from GND whatever the output holds, so EN taken low briefly costs a dip:
    with 20 mA on the 2.5 V range, 2 us off leaves the output 550 to 628 mV low before it returns,
@@ -322,9 +328,12 @@ Dropout and its recovery
    the recovery bench, VIN falls to 2.4 V and returns to its corner value in 1 us on the 2.5 V range,
    and the output overshoots its final value by at most 0.003% and is within 0.1% of it 2 to 72 us
    after the edge (schematic, five corners, 0, 1 and 20 mA; the longest at no load, where only the
-   divider discharges the output). The bypass and filter are not disturbed; when VIN falls so far
-   that RDY falls, the sequencer opens the bypass and closes it again for 160 clocks once RDY
-   returns.
+   divider discharges the output). The current limit does not hold the recharge of the output: with
+   a load, the VIN current peaks well above the limit for a few microseconds after VIN returns,
+   because the limit's integrator waits at VIN in regulation and does not reach the pass device in
+   time, as on a short. The recovery bench does not read the VIN current. The bypass and filter are
+   not disturbed; when VIN falls so far that RDY falls, the sequencer opens the bypass and closes it
+   again for 160 clocks once RDY returns.
 
 Overload and short
    The current limit engages between 30 and 60 mA and holds the output current through the error
