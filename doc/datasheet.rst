@@ -281,20 +281,14 @@ Modes
 -----
 
 Enable
-   While EN is low, the bias is off, GATE is pulled to VIN and the pass device is off. The VIN current
-   with EN low is not specified, and it is more than leakage. After EN falls from regulation, the
-   current limit's threshold branch keeps conducting, because with its tail current off nothing pulls
-   down the gate of the transistor that sets that branch's current. After VIN rises with EN low, the
-   error amplifier's output follower conducts from GATE, held at VIN, to GND until the 300 kohm load
-   and the replica diodes have pulled its gate up, which at cold takes milliseconds. No bench of this
-   project reads the VIN current with EN low. When EN and RDY are both high, BYP closes at once,
-   without a clock, and the filter capacitor charges from VREF in 3 to 5 us (filter bench,
-   t_charge_us). While EN is low the current limit's integrator waits at GND, and its injection into FB
-   is cut. At enable the injection holds FB above REFF, the integrator rises into the limit, and the
-   pass device starts under it: the VIN current peaks at 26 to 40 mA at every corner, both ranges, 0
-   and 20 mA (inrush bench, schematic, check). The output is within 1% of its final value 200 us after
-   enable. BYP opens 160 clocks later, with the output in regulation, and the filter holds REFF from
-   then on.
+   While EN is low, the bias is off, GATE is pulled to VIN and the pass device is off. When EN and RDY
+   are both high, BYP closes at once, without a clock, and the filter capacitor charges from VREF in 3
+   to 5 us (filter bench, t_charge_us). While EN is low the current limit's integrator waits at GND,
+   and its injection into FB is cut. At enable the injection holds FB above REFF, the integrator rises
+   into the limit, and the pass device starts under it: the VIN current peaks at 26 to 40 mA at every
+   corner, both ranges, 0 and 20 mA (inrush bench, schematic, check). The output is within 1% of its
+   final value 200 us after enable. BYP opens 160 clocks later, with the output in regulation, and the
+   filter holds REFF from then on.
 
    The integrator starts from GND whatever the output holds, so EN taken low briefly costs a dip:
    with 20 mA on the 2.5 V range, 2 us off leaves the output 550 to 628 mV low before it returns,
@@ -302,6 +296,13 @@ Enable
    already high while VIN ramps up, the integrator rises with VIN and the start-up is not held: the
    peak is 219 to 375 mA for a 5 us ramp and 99 to 115 mA for a 100 us ramp (design review F1, the
    reviewer's runs, schematic), so EN should follow VIN.
+
+   The VIN current with EN low is not specified, and it is more than leakage. After EN falls from
+   regulation, the current limit's threshold branch keeps conducting, because with its tail current
+   off nothing pulls down the gate of the transistor that sets that branch's current. After VIN rises
+   with EN low, the error amplifier's output follower conducts from GATE, held at VIN, to GND until
+   the 300 kohm load and the replica diodes have pulled its gate up, which at cold takes
+   milliseconds. No bench of this project reads the VIN current with EN low.
 
 RANGE changed while enabled
    The sequencer switches the DAC to the other range's code within gate delays. A rising output

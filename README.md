@@ -206,23 +206,23 @@ signoff's DRC runs the kit's full deck, which holds both rules, and the project 
 signoff makes.
 
 The whole check (`bash .ci/run` in a fresh clone with an empty HOME, in a folder whose name holds
-capitals, run "check", commit 9f0b93f) took 28 min 16 s of wall time on 8 cores and 12,733
-CPU-seconds (GNU time), within the budget of 16,000, and ended SIGNOFF PASS for eskora, ota and
-rfilt. signoff noted ngspice's transient fallback twice. In one error run (ff_hot, 2.5 V range,
-sample 15) the trim search's copy at 27 C reached its first point that way; every later point of
-that run, and its figures, passed the REFF check and the search's 0.005% re-reading check. In four
-inrush runs the operating point with every supply at 0 V, which that deck solves in its own process,
-did; its figures come from the transient in the other process. The next check (commit b18abf9,
-which changed only the datasheet's text) ended the same way, with the fallback in the same error run
-and in four inrush runs (ff_cold), but took 34 min 39 s and 15,823 CPU-seconds, 177 under the
-budget and at least 131 minutes on 2 cores. Read from the times of the files in its run folders,
-each bench took 5 to 32% longer than in the check of d78c6e0; the cause was not looked for. The row
-figures above are those of commit d78c6e0, whose check differed from that of 9f0b93f only in the
-model bench at ss_hot, which then lost an end trim's operating point (failures.rst, end trims of the model bench). The run before
-the trim went in (run "before", commit 912a788) took 29 min 26 s and 12,651 CPU-seconds, and the
-first check with the trim (commit 1099d06) 40 min 56 s and 17,205. The seconds of each bench below
-are the times of its runs in signoff's run folders, summed; each run is one single-threaded ngspice
-process (with its power-up or transient in a second one), so they stand close to its CPU-seconds.
+capitals, run "check", commit 9f0b93f) took 28 min 16 s of wall time on 8 cores and 12,733 CPU-seconds
+(GNU time), within the budget of 16,000, and ended SIGNOFF PASS for eskora, ota and rfilt. signoff
+noted ngspice's transient fallback twice. In one error run (ff_hot, 2.5 V range, sample 15) the trim
+search's copy at 27 C reached its first point that way; every later point of that run, and its figures,
+passed the REFF check and the search's 0.005% re-reading check. In four inrush runs the operating point
+with every supply at 0 V, which that deck solves in its own process, did; its figures come from the
+transient in the other process. The next check (commit b18abf9, which changed only the datasheet's
+text) ended the same way, with the fallback in the same error run and in four inrush runs (ff_cold),
+but took 34 min 39 s and 15,823 CPU-seconds, 177 under the budget and at least 131 minutes on 2 cores.
+Read from the times of the files in its run folders, each bench took 5 to 32% longer than in the check
+of d78c6e0; the cause was not looked for. The row figures above are those of commit d78c6e0, whose
+check differed from that of 9f0b93f only in the model bench at ss_hot, which then lost an end trim's
+operating point (failures.rst, end trims of the model bench). The run before the trim went in (run
+"before", commit 912a788) took 29 min 26 s and 12,651 CPU-seconds, and the first check with the trim
+(commit 1099d06) 40 min 56 s and 17,205. The seconds of each bench below are the times of its runs in
+signoff's run folders, summed; each run is one single-threaded ngspice process (with its power-up or
+transient in a second one), so they stand close to its CPU-seconds.
 
 | Bench of signoff/eskora.toml | Runs | Seconds, "before" | Seconds, 1099d06 | Seconds, d78c6e0 | Per run, d78c6e0 |
 |---|---|---|---|---|---|
